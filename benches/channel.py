@@ -62,12 +62,12 @@ cbit bit 0 50f
 * solver settings, written by the bench
 .option {options}
 
-.save v(clk) v(rst_n) v(we) v(bit) v(xch.vint) v(xch.sum) v(xch.d) i(vdd)
+.save v(clk) v(rst_n) v(we) v(bit) v(xch.vint) v(xch.sum) v(xch.vsum) v(xch.d) i(vdd)
 .control
 tran 10n {stop} 0 {max_step}
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(clk) v(we) v(xch.vint) v(xch.sum) v(xch.d) i(vdd)
+wrdata {data} v(clk) v(we) v(xch.vint) v(xch.sum) v(xch.vsum) v(xch.d) i(vdd)
 echo "step {name} done"
 .endc
 .end
@@ -180,7 +180,7 @@ def figure(text, name):
 
 
 def step_result(data_path, input_na, iref_source, iref_sink, cint, vdd, settle, cycles):
-    names = ["v(clk)", "v(we)", "v(xch.vint)", "v(xch.sum)", "v(xch.d)"]
+    names = ["v(clk)", "v(we)", "v(xch.vint)", "v(xch.sum)", "v(xch.vsum)", "v(xch.d)"]
     time_s, signals = meas.read_wrdata(data_path, names)
     clock = meas.crossings(time_s, signals["v(clk)"], vdd / 2, rising=True)
     bit_edges = np.concatenate([
@@ -200,7 +200,7 @@ def step_result(data_path, input_na, iref_source, iref_sink, cint, vdd, settle, 
     window = (time_s >= edges[0]) & (time_s <= edges[-1])
     we = np.trapezoid(signals["v(we)"][window], time_s[window]) / (edges[-1] - edges[0])
     vint = signals["v(xch.vint)"][window]
-    sum_node = signals["v(xch.sum)"][window]
+    sum_node = signals["v(xch.sum)"][window] - signals["v(xch.vsum)"][window]
     return {"input": input_na * 1e-9, "estimate": estimate, "we": we, "delay": delay,
             "vint_min": float(vint.min()), "vint_max": float(vint.max()),
             "sum_min": float(sum_node.min()), "sum_max": float(sum_node.max()),
@@ -264,7 +264,7 @@ def main():
     for result in results:
         print(f"channel: input {result['input'] * 1e9:+7.1f} nA  estimate {result['estimate'] * 1e9:+8.3f} nA  "
               f"ones {result['ones']:.3f}  WE {result['we']:.5f} V  VINT {result['vint_min']:.3f} to "
-              f"{result['vint_max']:.3f} V  SUM {result['sum_min']:.3f} to {result['sum_max']:.3f} V  "
+              f"{result['vint_max']:.3f} V  SUM-VSUM {result['sum_min'] * 1e3:+.1f} to {result['sum_max'] * 1e3:+.1f} mV  "
               f"delay {result['delay'] * 1e9:.1f} ns")
     inputs = [result["input"] for result in results]
     estimates = [result["estimate"] for result in results]
@@ -278,6 +278,8 @@ def main():
     offset = zero["estimate"]
     margin = min(iref_sink - 250e-9 - offset, iref_source - 250e-9 + offset)
     print(f"range_margin_na = {margin * 1e9:.3f}")
+    print(f"sum_low_mv = {min(r['sum_min'] for r in results) * 1e3:.2f}")
+    print(f"sum_high_mv = {max(r['sum_max'] for r in results) * 1e3:.2f}")
     print(f"tau_d_ns = {np.median([r['delay'] for r in results]) * 1e9:.2f}")
     print(f"step_seconds = {max(times.values()):.0f}")
 

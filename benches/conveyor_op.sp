@@ -12,7 +12,6 @@ cset vset 0 5p
 
 * bias currents standing in for stico_bias
 iconvp iconvp 0 80n
-iconvn vbench iconvn 80n
 iconva vbench iconva 80n
 
 * cell model and pad; the redox current flows into WE
@@ -26,7 +25,7 @@ cwe we 0 60f
 vsum sum 0 0.4
 csum sum 0 40f
 
-xdut vdd vss vset we sum iconvp iconvn iconva stico_conveyor
+xdut vdd vss vset we sum iconvp iconva stico_conveyor
 
 .control
 set num_threads=1
@@ -86,11 +85,13 @@ let margin_plus = {$run_plus}.margin
 let margin_minus = {$run_minus}.margin
 let pass_vds_margin_mv = 1e3 * min(margin_zero, min(margin_plus, margin_minus))
 let iconv_ua = 1e6 * iconv
+let offset_na = 1e9 * sum_zero
 
 echo "we_shift_mv = $&we_shift_mv"
 echo "isum_gain_err_pct = $&isum_gain_err_pct"
 echo "iconv_ua = $&iconv_ua"
 echo "pass_vds_margin_mv = $&pass_vds_margin_mv"
+echo "offset_na = $&offset_na"
 
 * move SUM to the ends of its compliance window at zero input
 alter iredox dc = 0

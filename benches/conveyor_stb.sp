@@ -27,7 +27,7 @@ cwe we 0 60f
 
 csum sum 0 40f
 
-xdut vdd vss vset we sum iconvp iconvn iconva stico_conveyor
+xdut vdd vss vset we sum iconvp iconva stico_conveyor
 
 * Tian probe: series voltage from the OTA output to the pass gate, and a
 * current into the pass gate; the cell's link RB is opened in .control
@@ -62,6 +62,10 @@ foreach current 0 250e-9 -250e-9
   end
   if sum_off < -0.1 or sum_off > 0.2
     echo "conveyor_stb at $current A: SUM is outside its compliance window, no figure"
+    quit 1
+  end
+  if abs(v(vint) - v(vth)) > 0.3
+    echo "conveyor_stb at $current A: VINT is more than 0.30 V from VTH, no figure"
     quit 1
   end
   if lock > 5e-3

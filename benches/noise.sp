@@ -16,11 +16,13 @@ iredox ce m dc 0 ac 1
 rsol m we 10k noisy=0
 cpad we 0 2p
 
-* analog blocks, both DAC halves held into SUM, so their noise counts twice
+* analog blocks; D_B starts high, which holds both DAC halves into SUM, so
+* their noise counts twice
+vdb d_b 0 {vdd}
 xbias vdd vss vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
-xdac vdd vss vdd vdd vdd sum vdump idacp idacn stico_dac
+xdac vdd vss vdd d_b vdd sum vdump idacp idacn stico_dac
 xint vdd vss sum vsum vint vdd iinta stico_integrator
-xconv vdd vss vset we sum iconvp iconvn iconva stico_conveyor
+xconv vdd vss vset we sum iconvp iconva stico_conveyor
 xcmp vdd vss vint vth 0 vdd dq dqb stico_comparator
 cwe we 0 60f
 csum sum 0 40f
@@ -31,25 +33,47 @@ cvint vint 0 30f
 rdc vint sum 1meg
 
 .control
-* null the net DC current into SUM through 1 MOhm, then hold the
-* operating point through 100 MOhm; each op makes a new plot, so the redox
-* current is carried in a variable
-op
-let iset = -(v(sum) - v(vint)) / 1e6
-set redox = "$&iset"
-alter iredox dc = $redox
-alter rdc = 1e8
-op
-let sum_err = abs(v(sum) - v(vsum))
-let vint_err = abs(v(vint) - v(vth))
-echo "noise: redox DC $redox A, SUM off VSUM by $&sum_err V, VINT off VTH by $&vint_err V"
-if sum_err > 5e-3
-  echo "noise: SUM is more than 5 mV from VSUM, no figure"
-  quit 1
+* case 1: both DAC halves into SUM, the figure; case 2: only the sink half,
+* whose noise common to both halves the model carries as gain noise
+foreach case 1 2
+  if $case = 2
+    alter vdb dc = 0
+    alter rdc = 1e6
+    alter iredox dc = 0
+  end
+
+  * null the net DC current into SUM through 1 MOhm, then hold the
+  * operating point through 100 MOhm; each op makes a new plot, so the
+  * redox current is carried in a variable
+  op
+  let iset = -(v(sum) - v(vint)) / 1e6
+  set redox = "$&iset"
+  alter iredox dc = $redox
+  alter rdc = 1e8
+  op
+  let sum_err = abs(v(sum) - v(vsum))
+  let vint_err = abs(v(vint) - v(vth))
+  echo "noise, case $case: redox DC $redox A, SUM off VSUM by $&sum_err V, VINT off VTH by $&vint_err V"
+  if sum_err > 5e-3
+    echo "noise: SUM is more than 5 mV from VSUM, no figure"
+    quit 1
+  end
+  if vint_err > 0.3
+    echo "noise: VINT is more than 0.30 V from VTH, the integrator is in triode, no figure"
+    quit 1
+  end
+
+  * integrate, keeping each device's share for benches/noise_rank.py
+  noise v(vint) iredox dec 20 1 1.5k 1
+  let inoise = inoise_total * 1e12
+  set filetype=ascii
+  if $case = 1
+    echo "inoise_pa = $&inoise"
+    write noise_int.raw
+  else
+    echo "dac_sink_pa = $&inoise"
+    write noise_sink.raw
+  end
 end
-noise v(vint) iredox dec 20 1 1.5k
-setplot
-let inoise = inoise_total * 1e12
-echo "inoise_pa = $&inoise"
 .endc
 .end

@@ -13,7 +13,7 @@ xdac VDD VSS d d_b rst_core_n sum vdump idacp idacn stico_dac
 xint VDD VSS sum vsum vint rst_core_n iinta stico_integrator
 
 * conveyor
-xconv VDD VSS VSET WE sum iconvp iconvn iconva stico_conveyor
+xconv VDD VSS VSET WE sum iconvp iconva stico_conveyor
 
 * comparator and retiming
 xcmp VDD VSS vint vth clk_core rst_core_n d d_b stico_comparator

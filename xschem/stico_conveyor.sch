@@ -6,8 +6,19 @@ S {}
 E {}
 T {stico_conveyor: second-generation current conveyor, Y = VSET, X = WE, Z = SUM} -400 -1000 0 0 0.4 0.4 {}
 T {I_B source} 0 -940 0 0 0.3 0.3 {}
+T {I_B replica} 0 -1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 0 -1200 0 0 {name=RPX w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -1230 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 0 -1170 0 1 {name=l130 lab=prep_s}
+T {as RPO} 60 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1100 0 0 {name=MPX l=20u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -1130 0 1 {name=l131 lab=prep_s}
+C {lab_pin.sym} 180 -1100 0 0 {name=l132 lab=ICONVP}
+C {lab_pin.sym} 220 -1070 0 1 {name=l133 lab=nref_g}
+C {lab_pin.sym} 220 -1100 0 1 {name=l134 lab=VDD}
+T {replica of MPO: I_B and I_B' share MPR and the bias unit, so their noise and mismatch cancel at SUM} 260 -1060 0 0 0.2 0.2 {}
 T {pass device} 800 -940 0 0 0.3 0.3 {}
-T {I_B' sink} 0 -440 0 0 0.3 0.3 {}
+T {I_B' sink, fed by a replica of I_B} 0 -440 0 0 0.3 0.3 {}
 T {OTA bias} 1200 -940 0 0 0.3 0.3 {}
 T {folded-cascode OTA} 2000 -940 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -880 0 0 {name=p1 lab=VDD}
@@ -16,8 +27,7 @@ C {ipin.sym} -400 -800 0 0 {name=p3 lab=VSET}
 C {iopin.sym} -400 -760 0 0 {name=p4 lab=WE}
 C {iopin.sym} -400 -720 0 0 {name=p5 lab=SUM}
 C {iopin.sym} -400 -680 0 0 {name=p6 lab=ICONVP}
-C {iopin.sym} -400 -640 0 0 {name=p7 lab=ICONVN}
-C {iopin.sym} -400 -600 0 0 {name=p8 lab=ICONVA}
+C {iopin.sym} -400 -640 0 0 {name=p8 lab=ICONVA}
 C {sg13g2_pr/rhigh.sym} 0 -800 0 0 {name=RP1 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -830 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 -770 0 1 {name=l2 lab=pref1}
@@ -60,43 +70,31 @@ C {lab_pin.sym} 980 -600 0 0 {name=l24 lab=gate}
 C {lab_pin.sym} 1020 -570 0 1 {name=l25 lab=SUM}
 C {lab_pin.sym} 1020 -600 0 1 {name=l26 lab=WE}
 T {8u/0.13u in its own well: Vsg 0.45 V at 650 nA (ss, -20 C)} 900 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MNCR l=8u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l27 lab=ICONVN}
-C {lab_pin.sym} -20 -300 0 0 {name=l28 lab=ICONVN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MNCR l=8u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l27 lab=nref_g}
+C {lab_pin.sym} -20 -300 0 0 {name=l28 lab=nref_g}
 C {lab_pin.sym} 20 -270 0 1 {name=l29 lab=nref_d}
 C {lab_pin.sym} 20 -300 0 1 {name=l30 lab=VSS}
-T {16u/8u diode cascode, wide so its Vgs sits below the sink's} 60 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MNR l=64u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MNCO: wide diode cascode, its Vgs sits below the sink's} 60 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MNR l=64u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l31 lab=nref_d}
-C {lab_pin.sym} -20 -150 0 0 {name=l32 lab=ICONVN}
+C {lab_pin.sym} -20 -150 0 0 {name=l32 lab=nref_g}
 C {lab_pin.sym} 20 -120 0 1 {name=l33 lab=nref_s}
 C {lab_pin.sym} 20 -150 0 1 {name=l34 lab=VSS}
-T {2u/64u: strong inversion, so the stack fits at ff 85 C} 60 -210 0 0 0.2 0.2 {}
+T {as MNO, 1:1 at 400 nA: a ratio would multiply this branch's noise into I_B'} 60 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=RN1 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l35 lab=nref_s}
-C {lab_pin.sym} 200 30 0 1 {name=l36 lab=nref1}
-C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=RN2 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 1 {name=l37 lab=nref1}
-C {lab_pin.sym} 300 30 0 1 {name=l38 lab=nref2}
-C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=RN3 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -30 0 1 {name=l39 lab=nref2}
-C {lab_pin.sym} 400 30 0 1 {name=l40 lab=nref3}
-C {sg13g2_pr/rhigh.sym} 500 0 0 0 {name=RN4 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 -30 0 1 {name=l41 lab=nref3}
-C {lab_pin.sym} 500 30 0 1 {name=l42 lab=nref4}
-C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=RN5 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -30 0 1 {name=l43 lab=nref4}
-C {lab_pin.sym} 600 30 0 1 {name=l44 lab=VSS}
-T {5 x 250k rhigh units, as in the I_B reference} 200 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 30 0 1 {name=l36 lab=VSS}
+T {one unit: 0.10 V at 400 nA, as RNO} 200 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MNCO l=8u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l45 lab=SUM}
-C {lab_pin.sym} 780 -300 0 0 {name=l46 lab=ICONVN}
+C {lab_pin.sym} 780 -300 0 0 {name=l46 lab=nref_g}
 C {lab_pin.sym} 820 -270 0 1 {name=l47 lab=nout_d}
 C {lab_pin.sym} 820 -300 0 1 {name=l48 lab=VSS}
 T {5 x MNCR: holds MNO at the Vds of MNR} 860 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -150 0 0 {name=MNO l=64u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -180 0 1 {name=l49 lab=nout_d}
-C {lab_pin.sym} 780 -150 0 0 {name=l50 lab=ICONVN}
+C {lab_pin.sym} 780 -150 0 0 {name=l50 lab=nref_g}
 C {lab_pin.sym} 820 -120 0 1 {name=l51 lab=nout_s}
 C {lab_pin.sym} 820 -150 0 1 {name=l52 lab=VSS}
 T {5 fingers of MNR: I_B' = 400 nA} 860 -210 0 0 0.2 0.2 {}
