@@ -57,25 +57,42 @@ let target = 0
 let current = 0
 let dsum = 0
 let dint = 0
+let dvth = 0
+let level = 0
 let rlevel = 0
 let ugf = 0
 let phase = 0
 
-* cases: operation at VTH, VTH - 0.3 V and VTH + 0.3 V, then reset
+* find VTH and VSUM as the bias makes them; each op makes a new plot, so
+* both are carried in variables
+alter vrst dc = 0
+op
+let level = v(vth)
+set vth_bias = "$&level"
+let level = v(vsumb)
+set vsum_bias = "$&level"
+if $vth_bias lt 0.2 or $vth_bias gt vddc - 0.2
+  echo "VTH from the bias is $vth_bias V"
+  quit 1
+end
+
+* Cases: operation at VTH and 0.295 V either side, then reset. The outer
+* targets sit 5 mV inside the window, which the landing error of the
+* current null can use up.
 while ncase lt 4
   if ncase lt 3
     alter vrst dc = 0
-    let target = vddc/2
+    let target = $vth_bias
     if ncase eq 1
-      let target = vddc/2 - 0.3
+      let target = $vth_bias - 0.295
     end
     if ncase eq 2
-      let target = vddc/2 + 0.3
+      let target = $vth_bias + 0.295
     end
     echo "integrator_stb: operation, VINT at $&target V"
   else
     alter vrst dc = $&vddc
-    let target = 0.4
+    let target = $vsum_bias
     echo "integrator_stb: reset"
   end
   * find the net DC current of the blocks into SUM through 1 MOhm, then
@@ -95,16 +112,22 @@ while ncase lt 4
   set pull = "$&inew"
   alter idc dc = $pull
 
-  * operating point: SUM must sit at VSUM, VINT at its target
+  * operating point: SUM must sit at VSUM, VINT at its target and inside
+  * VTH +- 0.30 V, where the output stage is out of triode
   op
   let dsum = abs(v(sum) - v(vsumb))
   let dint = abs(v(vint) - target)
+  let dvth = abs(v(vint) - v(vth))
   if dsum gt 5m
     echo "SUM is $&dsum V away from VSUM"
     quit 1
   end
-  if dint gt 20m
+  if dint gt 5m
     echo "VINT is $&dint V away from its target"
+    quit 1
+  end
+  if dvth gt 0.3
+    echo "VINT is $&dvth V away from VTH"
     quit 1
   end
   let rlevel = v(rst_n)
