@@ -27,12 +27,13 @@ C {lab_pin.sym} 20 -490 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=spr}
 T {rhigh 28 x 26u (2.2 M, 0.18 V at 82 nA): about 10 pA of thermal noise at the input;
 the PMOS side can take this drop because SUM reaches only 0.60 V} 110 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPR l=24u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPR l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=spr}
 C {lab_pin.sym} -20 -300 0 0 {name=l4 lab=IDACP}
 C {lab_pin.sym} 20 -270 0 1 {name=l5 lab=mpr}
 C {lab_pin.sym} 20 -300 0 1 {name=l6 lab=VDD}
-T {8u/24u: 192 um2 for 1/f and matching; W/L 1/3 keeps Vsg low enough
+T {4u/12u: 48 um2, so the gate line settles in about 10 us after power-up; 8u/24u took 20 us and
+left 6 fC per transition in dac_step. W/L 1/3 keeps Vsg low enough
 that IDACP stays near 0.3 V at the slow corner} 110 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPRC l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=mpr}
@@ -45,7 +46,7 @@ T {PMOS source, four units as the reference} 640 -900 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 720 -460 0 0 {name=RPO1 w=0.5e-6 l=26e-6 model=rhigh body=VSS spiceprefix=X b=27 m=1}
 C {lab_pin.sym} 720 -490 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 720 -430 0 1 {name=l12 lab=spo1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MPO1 l=24u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MPO1 l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l13 lab=spo1}
 C {lab_pin.sym} 680 -300 0 0 {name=l14 lab=IDACP}
 C {lab_pin.sym} 720 -270 0 1 {name=l15 lab=mpo1}
@@ -59,7 +60,7 @@ T {unit} 810 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1120 -460 0 0 {name=RPO2 w=0.5e-6 l=26e-6 model=rhigh body=VSS spiceprefix=X b=27 m=1}
 C {lab_pin.sym} 1120 -490 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1120 -430 0 1 {name=l22 lab=spo2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MPO2 l=24u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MPO2 l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 1 {name=l23 lab=spo2}
 C {lab_pin.sym} 1080 -300 0 0 {name=l24 lab=IDACP}
 C {lab_pin.sym} 1120 -270 0 1 {name=l25 lab=mpo2}
@@ -73,7 +74,7 @@ T {unit} 1210 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1520 -460 0 0 {name=RPO3 w=0.5e-6 l=26e-6 model=rhigh body=VSS spiceprefix=X b=27 m=1}
 C {lab_pin.sym} 1520 -490 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1520 -430 0 1 {name=l32 lab=spo3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MPO3 l=24u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MPO3 l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 1 {name=l33 lab=spo3}
 C {lab_pin.sym} 1480 -300 0 0 {name=l34 lab=IDACP}
 C {lab_pin.sym} 1520 -270 0 1 {name=l35 lab=mpo3}
@@ -87,7 +88,7 @@ T {unit} 1610 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1920 -460 0 0 {name=RPO4 w=0.5e-6 l=26e-6 model=rhigh body=VSS spiceprefix=X b=27 m=1}
 C {lab_pin.sym} 1920 -490 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1920 -430 0 1 {name=l42 lab=spo4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -300 0 0 {name=MPO4 l=24u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -300 0 0 {name=MPO4 l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -330 0 1 {name=l43 lab=spo4}
 C {lab_pin.sym} 1880 -300 0 0 {name=l44 lab=IDACP}
 C {lab_pin.sym} 1920 -270 0 1 {name=l45 lab=mpo4}
