@@ -27,31 +27,31 @@ C {lab_pin.sym} 20 -490 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=spr}
 T {rhigh 28 x 26u (2.2 M, 0.18 V at 82 nA): about 10 pA of thermal noise at the input;
 the PMOS side can take this drop because SUM reaches only 0.60 V} 110 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPR l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPR l=18u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=spr}
 C {lab_pin.sym} -20 -300 0 0 {name=l4 lab=IDACP}
 C {lab_pin.sym} 20 -270 0 1 {name=l5 lab=mpr}
 C {lab_pin.sym} 20 -300 0 1 {name=l6 lab=VDD}
-T {4u/12u: 48 um2, so the gate line settles in about 10 us after power-up; 8u/24u took 20 us and
-left 6 fC per transition in dac_step. W/L 1/3 keeps Vsg low enough
-that IDACP stays near 0.3 V at the slow corner} 110 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPRC l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6u/18u: 108 um2 for 1/f and matching. The five units and their cascodes load IDACP with about 4 pF,
+which the diode must charge through its rhigh: 8u/24u with 32u/2u cascodes took 20 us after power-up
+and left 6 fC per transition in dac_step. W/L 1/3 keeps IDACP near 0.3 V at the slow corner.} 110 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPRC l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=mpr}
 C {lab_pin.sym} -20 -200 0 0 {name=l8 lab=IDACP}
 C {lab_pin.sym} 20 -170 0 1 {name=l9 lab=IDACP}
 C {lab_pin.sym} 20 -200 0 1 {name=l10 lab=VDD}
-T {32u/2u self-cascode: 48x the W/L of MPR; a wider one puts more of its own noise on the gate} 110 -220 0 0 0.2 0.2 {}
+T {16u/1u self-cascode: 48x the W/L of MPR; a wider one puts more of its own noise on the gate} 110 -220 0 0 0.2 0.2 {}
 
 T {PMOS source, four units as the reference} 640 -900 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 720 -460 0 0 {name=RPO1 w=0.5e-6 l=26e-6 model=rhigh body=VSS spiceprefix=X b=27 m=1}
 C {lab_pin.sym} 720 -490 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 720 -430 0 1 {name=l12 lab=spo1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MPO1 l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MPO1 l=18u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l13 lab=spo1}
 C {lab_pin.sym} 680 -300 0 0 {name=l14 lab=IDACP}
 C {lab_pin.sym} 720 -270 0 1 {name=l15 lab=mpo1}
 C {lab_pin.sym} 720 -300 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MPOC1 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MPOC1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 1 {name=l17 lab=mpo1}
 C {lab_pin.sym} 680 -200 0 0 {name=l18 lab=IDACP}
 C {lab_pin.sym} 720 -170 0 1 {name=l19 lab=cp}
@@ -60,12 +60,12 @@ T {unit} 810 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1120 -460 0 0 {name=RPO2 w=0.5e-6 l=26e-6 model=rhigh body=VSS spiceprefix=X b=27 m=1}
 C {lab_pin.sym} 1120 -490 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1120 -430 0 1 {name=l22 lab=spo2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MPO2 l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MPO2 l=18u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 1 {name=l23 lab=spo2}
 C {lab_pin.sym} 1080 -300 0 0 {name=l24 lab=IDACP}
 C {lab_pin.sym} 1120 -270 0 1 {name=l25 lab=mpo2}
 C {lab_pin.sym} 1120 -300 0 1 {name=l26 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=MPOC2 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=MPOC2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 1 {name=l27 lab=mpo2}
 C {lab_pin.sym} 1080 -200 0 0 {name=l28 lab=IDACP}
 C {lab_pin.sym} 1120 -170 0 1 {name=l29 lab=cp}
@@ -74,12 +74,12 @@ T {unit} 1210 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1520 -460 0 0 {name=RPO3 w=0.5e-6 l=26e-6 model=rhigh body=VSS spiceprefix=X b=27 m=1}
 C {lab_pin.sym} 1520 -490 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1520 -430 0 1 {name=l32 lab=spo3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MPO3 l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MPO3 l=18u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 1 {name=l33 lab=spo3}
 C {lab_pin.sym} 1480 -300 0 0 {name=l34 lab=IDACP}
 C {lab_pin.sym} 1520 -270 0 1 {name=l35 lab=mpo3}
 C {lab_pin.sym} 1520 -300 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=MPOC3 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=MPOC3 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l37 lab=mpo3}
 C {lab_pin.sym} 1480 -200 0 0 {name=l38 lab=IDACP}
 C {lab_pin.sym} 1520 -170 0 1 {name=l39 lab=cp}
@@ -88,12 +88,12 @@ T {unit} 1610 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1920 -460 0 0 {name=RPO4 w=0.5e-6 l=26e-6 model=rhigh body=VSS spiceprefix=X b=27 m=1}
 C {lab_pin.sym} 1920 -490 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1920 -430 0 1 {name=l42 lab=spo4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -300 0 0 {name=MPO4 l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -300 0 0 {name=MPO4 l=18u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -330 0 1 {name=l43 lab=spo4}
 C {lab_pin.sym} 1880 -300 0 0 {name=l44 lab=IDACP}
 C {lab_pin.sym} 1920 -270 0 1 {name=l45 lab=mpo4}
 C {lab_pin.sym} 1920 -300 0 1 {name=l46 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MPOC4 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MPOC4 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -230 0 1 {name=l47 lab=mpo4}
 C {lab_pin.sym} 1880 -200 0 0 {name=l48 lab=IDACP}
 C {lab_pin.sym} 1920 -170 0 1 {name=l49 lab=cp}
@@ -130,12 +130,13 @@ T {matches SNS} 3110 180 0 0 0.2 0.2 {}
 
 
 T {NMOS reference unit} -60 300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNRC l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNRC l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l201 lab=IDACN}
 C {lab_pin.sym} -20 400 0 0 {name=l202 lab=IDACN}
 C {lab_pin.sym} 20 430 0 1 {name=l203 lab=mnr}
 C {lab_pin.sym} 20 400 0 1 {name=l204 lab=VSS}
-T {32u/2u self-cascode: 128x the W/L of MNR, so the unit works from 0.3 V at SUM} 110 380 0 0 0.2 0.2 {}
+T {16u/4u self-cascode: 32x the W/L of MNR, so the unit works from 0.3 V at SUM. Wider or shorter ones
+let SUM's steps reach the gate line through the middle node (4% at 32u/2u, 1.7% here).} 110 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MNR l=32u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l205 lab=mnr}
 C {lab_pin.sym} -20 500 0 0 {name=l206 lab=IDACN}
@@ -150,7 +151,7 @@ T {rhigh 20 x 26u (1.6 M, 0.13 V at 82 nA): the most SUM at 0.30 V leaves at the
 about 11 pA of thermal noise at the input} 110 650 0 0 0.2 0.2 {}
 
 T {NMOS sink, four units as the reference} 640 300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MNOC1 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MNOC1 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l211 lab=cn}
 C {lab_pin.sym} 680 400 0 0 {name=l212 lab=IDACN}
 C {lab_pin.sym} 720 430 0 1 {name=l213 lab=mno1}
@@ -164,7 +165,7 @@ C {sg13g2_pr/rhigh.sym} 720 660 0 0 {name=RNO1 w=0.5e-6 l=26e-6 model=rhigh body
 C {lab_pin.sym} 720 630 0 1 {name=l219 lab=sno1}
 C {lab_pin.sym} 720 690 0 1 {name=l220 lab=VSS}
 T {unit} 810 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MNOC2 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MNOC2 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 370 0 1 {name=l221 lab=cn}
 C {lab_pin.sym} 1080 400 0 0 {name=l222 lab=IDACN}
 C {lab_pin.sym} 1120 430 0 1 {name=l223 lab=mno2}
@@ -178,7 +179,7 @@ C {sg13g2_pr/rhigh.sym} 1120 660 0 0 {name=RNO2 w=0.5e-6 l=26e-6 model=rhigh bod
 C {lab_pin.sym} 1120 630 0 1 {name=l229 lab=sno2}
 C {lab_pin.sym} 1120 690 0 1 {name=l230 lab=VSS}
 T {unit} 1210 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MNOC3 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MNOC3 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l231 lab=cn}
 C {lab_pin.sym} 1480 400 0 0 {name=l232 lab=IDACN}
 C {lab_pin.sym} 1520 430 0 1 {name=l233 lab=mno3}
@@ -192,7 +193,7 @@ C {sg13g2_pr/rhigh.sym} 1520 660 0 0 {name=RNO3 w=0.5e-6 l=26e-6 model=rhigh bod
 C {lab_pin.sym} 1520 630 0 1 {name=l239 lab=sno3}
 C {lab_pin.sym} 1520 690 0 1 {name=l240 lab=VSS}
 T {unit} 1610 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=MNOC4 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=MNOC4 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 370 0 1 {name=l241 lab=cn}
 C {lab_pin.sym} 1880 400 0 0 {name=l242 lab=IDACN}
 C {lab_pin.sym} 1920 430 0 1 {name=l243 lab=mno4}
