@@ -42,6 +42,15 @@ lservo servo suma 1e18
 cservo suma 0 1e3
 cloada vinta 0 100f
 
+* Output-current copy: VINT held by a source, SUM driven 0.3 V either side
+* of VSUM, so the output carries all the current the OTA can give
+vddo vddo 0 {vdd}
+ibiaso iinto 0 {ibias}
+vsumo vsumo 0 {vsum}
+vsumdrv sumo 0 {vsum}
+vinto vinto 0 {vth}
+xcurrent vddo 0 sumo vsumo vinto vddo iinto stico_integrator
+
 * Transient copy: DAC-like current steps into SUM through its 0.3 pF
 vrstb rstb_src 0 pwl(0 {vdd} {trel} {vdd} {trel+5n} 0)
 xrstb rst_n rstb_src vdrv 0 sg13g2_inv_1
@@ -94,6 +103,13 @@ let vnow = 0
 let gprev = 0
 let vprev = 0
 let vedge = 0
+let vhold = 0
+let drive = 0
+let level = 0
+let iout_min = 0
+let iout_min_na = 0
+let isource = 0
+let isink = 0
 
 * operating point of the gain copy at VINT = VTH
 echo "integrator_op: gain scan"
@@ -168,6 +184,37 @@ while nside lt 2
 end
 
 * transient with DAC-like steps, the gain copy's servo made harmless first
+* output current at VTH and 0.30 V either side, sourcing and sinking
+echo "integrator_op: output current"
+let iout_min = 1
+let level = -0.3
+while level lt 0.31
+  let vhold = vthc + level
+  alter vinto dc = $&vhold
+  let drive = vsumc - 0.3
+  alter vsumdrv dc = $&drive
+  op
+  let isource = i(vinto)
+  let drive = vsumc + 0.3
+  alter vsumdrv dc = $&drive
+  op
+  let isink = -i(vinto)
+  echo "integrator_op: VINT $&vhold V sources $&isource A, sinks $&isink A"
+  if isource lt iout_min
+    let iout_min = isource
+  end
+  if isink lt iout_min
+    let iout_min = isink
+  end
+  let level = level + 0.3
+end
+if iout_min le 0 or iout_min ge 1
+  echo "output current not measured"
+  quit 1
+end
+alter vsumdrv dc = $&vsumc
+alter vinto dc = $&vthc
+
 echo "integrator_op: transient"
 alter lservo = 1u
 alter cservo = 1p
@@ -200,6 +247,7 @@ let qdd = 0
 meas tran qdd integ i(vddb) from=$&tq0 to=$&tec > /dev/null
 let iint_ua = -1e6*qdd/(2*tperc)
 
+let iout_min_na = 1e9*iout_min
 let gain_db_vth = gain_vth
 let gain_db_lo = gain_lo
 let gain_db_hi = gain_hi
@@ -225,6 +273,7 @@ echo "sum_dev_mv = $&sum_dev_mv"
 echo "sum_pos_mv = $&sum_pos_mv"
 echo "sum_neg_mv = $&sum_neg_mv"
 echo "iint_ua = $&iint_ua"
+echo "iout_min_na = $&iout_min_na"
 .endc
 
 .end
