@@ -73,7 +73,7 @@ C {lab_pin.sym} 380 -300 0 0 {name=l38 lab=SUM}
 C {lab_pin.sym} 420 -270 0 1 {name=l39 lab=foldr}
 C {lab_pin.sym} 420 -300 0 1 {name=l40 lab=tail}
 T {8u/1u, bulk to tail: weak inversion at 0.40 V input,
-gm about 11 uS, and no body effect at the slow corner} 140 -250 0 0 0.2 0.2 {}
+gm about 19 uS at 640 nA, and no body effect at the slow corner} 140 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 650 -400 0 0 {name=M11 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 670 -430 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 630 -400 0 0 {name=l42 lab=mirror}
