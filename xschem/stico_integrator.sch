@@ -127,7 +127,7 @@ integrator_stb breaks the loop across it.} 960 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 50 0 0 {name=CL model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 20 0 1 {name=l95 lab=ota_out}
 C {lab_pin.sym} 1000 80 0 1 {name=l96 lab=VSS}
-T {0.5 pF load: holds the crossover near 5 MHz, which the fold and mirror poles allow at 1.3 uA} 960 110 0 0 0.2 0.2 {}
+T {0.5 pF load: holds the crossover near 3 MHz, well below the fold and mirror poles at 1.3 uA} 960 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1150 -150 0 0 {name=C1 model=cap_cmim w=25.76e-6 l=25.76e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 -180 0 1 {name=l75 lab=SUM}
 C {lab_pin.sym} 1150 -120 0 1 {name=l76 lab=VINT}
