@@ -62,6 +62,11 @@ rrst rst_src rst_n 1k
 set num_threads=1
 save v(sum) v(vout) v(d) v(vsum) v(vdump) v(vdd_logic) i(vdd_dac) v(xdac.cn) v(xdac.cp)
 tran 10n 85u 0 50n uic
+let tend = time[length(time)-1]
+if tend lt 84.9u
+  echo "dac_step: transient stopped at $&tend s"
+  quit 1
+end
 echo "dac_step: transient done"
 
 * charge delivered into SUM, in fC

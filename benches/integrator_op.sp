@@ -110,6 +110,7 @@ let iout_min = 0
 let iout_min_na = 0
 let isource = 0
 let isink = 0
+let tend = 0
 
 * operating point of the gain copy at VINT = VTH
 echo "integrator_op: gain scan"
@@ -224,6 +225,11 @@ alter cservo = 1p
 option maxord=1
 save v(sum) v(vint) v(vsumb) i(vddb)
 tran 20n 23.1u
+let tend = time[length(time)-1]
+if tend lt 23u
+  echo "transient stopped at $&tend s"
+  quit 1
+end
 let tstart = tac
 let tstop = tec + 0.3u
 let devhi = -1
