@@ -96,18 +96,18 @@ C {lab_pin.sym} 830 -300 0 0 {name=l54 lab=vcp}
 C {lab_pin.sym} 870 -270 0 1 {name=l55 lab=ota_out}
 C {lab_pin.sym} 870 -300 0 1 {name=l56 lab=VDD}
 T {8u/1u PMOS cascodes} 900 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 -150 0 0 {name=M15 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -150 0 0 {name=M15 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 -180 0 1 {name=l57 lab=mirror}
 C {lab_pin.sym} 630 -150 0 0 {name=l58 lab=vcn}
 C {lab_pin.sym} 670 -120 0 1 {name=l59 lab=foldl}
 C {lab_pin.sym} 670 -150 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 -150 0 0 {name=M16 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -150 0 0 {name=M16 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 -180 0 1 {name=l61 lab=ota_out}
 C {lab_pin.sym} 830 -150 0 0 {name=l62 lab=vcn}
 C {lab_pin.sym} 870 -120 0 1 {name=l63 lab=foldr}
 C {lab_pin.sym} 870 -150 0 1 {name=l64 lab=VSS}
-T {8u/2u NMOS cascodes: L=2u because
-shorter ones limited the gain to 43 dB} 900 -170 0 0 0.2 0.2 {}
+T {16u/2u NMOS cascodes: L=2u because shorter ones limited the gain to 43 dB;
+16u wide holds 40 dB at VTH - 0.3 V at ff, 85 C and 1.08 V, where 8u gave 39 dB} 900 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 0 0 0 {name=M17 l=2u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 -30 0 1 {name=l65 lab=foldl}
 C {lab_pin.sym} 630 0 0 0 {name=l66 lab=vbn}
