@@ -56,12 +56,12 @@ C {lab_pin.sym} -270 -150 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} -230 -120 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} -230 -150 0 1 {name=l28 lab=VSS}
 T {1u/2u: unit sink, 80 nA out of vcp} -290 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -400 0 0 {name=M8 l=2u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -400 0 0 {name=M8 l=2u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -430 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 230 -400 0 0 {name=l30 lab=IINTA}
 C {lab_pin.sym} 270 -370 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 270 -400 0 1 {name=l32 lab=VDD}
-T {10 units: 800 nA tail, so the output slews about 180 mV/us into C_INT} 300 -450 0 0 0.2 0.2 {}
+T {16 units: 1280 nA tail; the output sources or sinks at least 1.1 uA at VTH +- 0.3 V, against 1.5 x (Iref + 250 nA) = 6 units plus 375 nA} 300 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M9 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 80 -300 0 0 {name=l34 lab=VSUM}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 380 -300 0 0 {name=l38 lab=SUM}
 C {lab_pin.sym} 420 -270 0 1 {name=l39 lab=foldr}
 C {lab_pin.sym} 420 -300 0 1 {name=l40 lab=tail}
 T {8u/1u, bulk to tail: weak inversion at 0.40 V input,
-gm about 11 uS, and no body effect at the slow corner} 140 -250 0 0 0.2 0.2 {}
+gm about 19 uS at 640 nA, and no body effect at the slow corner} 140 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 650 -400 0 0 {name=M11 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 670 -430 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 630 -400 0 0 {name=l42 lab=mirror}
@@ -96,34 +96,38 @@ C {lab_pin.sym} 830 -300 0 0 {name=l54 lab=vcp}
 C {lab_pin.sym} 870 -270 0 1 {name=l55 lab=ota_out}
 C {lab_pin.sym} 870 -300 0 1 {name=l56 lab=VDD}
 T {8u/1u PMOS cascodes} 900 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 -150 0 0 {name=M15 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -150 0 0 {name=M15 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 -180 0 1 {name=l57 lab=mirror}
 C {lab_pin.sym} 630 -150 0 0 {name=l58 lab=vcn}
 C {lab_pin.sym} 670 -120 0 1 {name=l59 lab=foldl}
 C {lab_pin.sym} 670 -150 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 -150 0 0 {name=M16 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -150 0 0 {name=M16 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 -180 0 1 {name=l61 lab=ota_out}
 C {lab_pin.sym} 830 -150 0 0 {name=l62 lab=vcn}
 C {lab_pin.sym} 870 -120 0 1 {name=l63 lab=foldr}
 C {lab_pin.sym} 870 -150 0 1 {name=l64 lab=VSS}
-T {8u/2u NMOS cascodes: L=2u because
-shorter ones limited the gain to 43 dB} 900 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 0 0 0 {name=M17 l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16u/2u NMOS cascodes: L=2u because shorter ones limited the gain to 43 dB;
+16u wide holds 40 dB at VTH - 0.3 V at ff, 85 C and 1.08 V, where 8u gave 39 dB} 900 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 0 0 0 {name=M17 l=2u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 -30 0 1 {name=l65 lab=foldl}
 C {lab_pin.sym} 630 0 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 670 30 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 670 0 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 0 0 0 {name=M18 l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 0 0 0 {name=M18 l=2u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 -30 0 1 {name=l69 lab=foldr}
 C {lab_pin.sym} 830 0 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 870 30 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 870 0 0 1 {name=l72 lab=VSS}
-T {12 units: 960 nA fold sinks, above the tail current so no branch starves} 900 20 0 0 0.2 0.2 {}
+T {20 units: 1600 nA fold sinks, above the tail current so no branch starves} 900 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1000 -150 0 0 {name=R1 w=1e-6 l=10e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -180 0 1 {name=l73 lab=ota_out}
 C {lab_pin.sym} 1000 -120 0 1 {name=l74 lab=VINT}
 T {rsil, about 80 Ohm: separates ota_out from VINT.
 integrator_stb breaks the loop across it.} 960 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 50 0 0 {name=CL model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 20 0 1 {name=l95 lab=ota_out}
+C {lab_pin.sym} 1000 80 0 1 {name=l96 lab=VSS}
+T {0.5 pF load: holds the crossover near 3 MHz, well below the fold and mirror poles at 1.3 uA} 960 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1150 -150 0 0 {name=C1 model=cap_cmim w=25.76e-6 l=25.76e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 -180 0 1 {name=l75 lab=SUM}
 C {lab_pin.sym} 1150 -120 0 1 {name=l76 lab=VINT}
