@@ -24,7 +24,7 @@ ccell ce m 100p
 rsol m we 10k
 cpad we 0 2p
 cwe we 0 60f
-xconv vdd 0 vset we sum iconvp iconvn iconva stico_conveyor
+xconv vdd 0 vset we sum iconvp iconva stico_conveyor
 xdac vdd 0 vdrv vdrv rst_n sum vdump idacp idacn stico_dac
 cvdump vdump 0 20f
 

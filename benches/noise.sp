@@ -42,11 +42,11 @@ foreach case 1 2
     alter iredox dc = 0
   end
 
-  * null the net DC current into SUM through 1 MOhm, then hold the
-  * operating point through 100 MOhm; each op makes a new plot, so the
+  * null the net DC current into SUM through 1 MOhm, less the current that
+  * holds VINT at VTH through 100 MOhm; each op makes a new plot, so the
   * redox current is carried in a variable
   op
-  let iset = -(v(sum) - v(vint)) / 1e6
+  let iset = (v(vint) - v(sum)) / 1e6 - (v(vth) - v(vsum)) / 1e8
   set redox = "$&iset"
   alter iredox dc = $redox
   alter rdc = 1e8
