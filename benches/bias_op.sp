@@ -52,7 +52,7 @@ cvdump vdump 0 20f
 
 .control
 set num_threads=1
-save v(vsum) v(vth) v(vdump) v(l_idacp) v(l_idacn) v(xdut.vcn) v(xdut.ng) v(xdut.pg) v(xdut.vin) v(xdut.fa) i(vdd) i(vdd_load) i(vm_idacp) i(vm_idacn) i(vm_iconvp) i(vm_iconvn) i(vm_iconva) i(vm_iinta) v(xdut.kick)
+save v(vsum) v(vth) v(vdump) v(l_idacp) v(l_idacn) v(xdut.rs) v(xdut.pgc) v(xdut.ng) v(xdut.pg) v(xdut.vin) v(xdut.fa) i(vdd) i(vdd_load) i(vm_idacp) i(vm_idacn) i(vm_iconvp) i(vm_iconvn) i(vm_iconva) i(vm_iinta) v(xdut.kick)
 tran 20n 120u 0 200n uic
 echo "bias_op: transient done"
 
@@ -101,14 +101,18 @@ if vs0 < 0 or vd0 < 0 or vs1 < 0 or vd1 < 0 or vs2 < 0 or vd2 < 0 or vt0 < 0 or 
 end
 
 * report every output current as text
-let iconvp = 0
-let iconvn = 0
-let iconva = 0
-let iinta = 0
+let iconvp = -1
+let iconvn = -1
+let iconva = -1
+let iinta = -1
 meas tran iconvp avg i(vm_iconvp) from=75u to=80u > /dev/null
 meas tran iconvn avg i(vm_iconvn) from=75u to=80u > /dev/null
 meas tran iconva avg i(vm_iconva) from=75u to=80u > /dev/null
 meas tran iinta avg i(vm_iinta) from=75u to=80u > /dev/null
+if iconvp < 10e-9 or iconvn < 10e-9 or iconva < 10e-9 or iinta < 10e-9
+  echo "bias_op: an output current measurement failed or an output is dead"
+  quit 1
+end
 let na_dacp = idacp*1e9
 let na_dacn = idacn*1e9
 let na_convp = iconvp*1e9
@@ -121,15 +125,38 @@ let n = length(time) - 1
 let v_idacp = v(l_idacp)[n]
 let v_idacn = v(l_idacn)[n]
 let v_ng = v(xdut.ng)[n]
-let v_vcn = v(xdut.vcn)[n]
+let v_rs = v(xdut.rs)[n]
+let v_pgc = v(xdut.pgc)[n]
 let v_pg = v(xdut.pg)[n]
 let v_vin = v(xdut.vin)[n]
 let v_fa = v(xdut.fa)[n]
-echo "bias_op: node voltages, IDACP $&v_idacp IDACN $&v_idacn ng $&v_ng vcn $&v_vcn pg $&v_pg vin $&v_vin fa $&v_fa"
+echo "bias_op: node voltages, IDACP $&v_idacp IDACN $&v_idacn rs $&v_rs pgc $&v_pgc ng $&v_ng pg $&v_pg vin $&v_vin fa $&v_fa"
 let ua_sinks = -iload*1e6
 echo "bias_op: the receivers of the three sink outputs draw $&ua_sinks uA more"
 
+* spread of the six units about their mean
+let mean = (idacp + idacn + iconvp + iconvn + iconva + iinta)/6
+let dev_max = abs(idacp - mean)
+if abs(idacn - mean) > dev_max
+  let dev_max = abs(idacn - mean)
+end
+if abs(iconvp - mean) > dev_max
+  let dev_max = abs(iconvp - mean)
+end
+if abs(iconvn - mean) > dev_max
+  let dev_max = abs(iconvn - mean)
+end
+if abs(iconva - mean) > dev_max
+  let dev_max = abs(iconva - mean)
+end
+if abs(iinta - mean) > dev_max
+  let dev_max = abs(iinta - mean)
+end
+let spread_pct = 100*dev_max/mean
+echo "bias_op: largest unit deviation from the mean of the six is $&spread_pct %"
+
 * print the figures
+* iref_na is four IDACP units, the current that the DAC's source half copies
 let iref_na = 4*idacp*1e9
 let vsum_v = vs0
 let vth_v = vt0
