@@ -37,33 +37,33 @@ cvdump vdump 0 20f
 
 * SUM held at VSUM (plus a test offset) by an ideal integrator of 10 pF,
 * whose charge gives the DAC current without differentiating spikes
-voffset vref vsum pwl(0 0 68u 0 68.005u -0.1 71u -0.1 71.005u 0.2 74u 0.2 74.005u 0
-+ 78u 0 78.005u -0.1 81u -0.1 81.005u 0.2 84u 0.2 84.005u 0)
+voffset vref vsum pwl(0 0 168u 0 168.005u -0.1 171u -0.1 171.005u 0.2 174u 0.2 174.005u 0
++ 178u 0 178.005u -0.1 181u -0.1 181.005u 0.2 184u 0.2 184.005u 0)
 eint vout 0 vref sum 1e6
 cint vout sum 10p
 rint vout sum 1e12
 csum sum 0 40f
 
 * decisions: a 384 kHz pattern through 1 kOhm into kit inverters
-* D is 1 for odd periods from 41.302 us, rests at 0 from 64.738 us and at 1 from 75 us
-vpattern pattern_src 0 pwl(0 0 41.302u 0 41.307u {vdd} 43.906u {vdd} 43.911u 0
-+ 46.510u 0 46.515u {vdd} 49.114u {vdd} 49.119u 0 51.718u 0 51.723u {vdd}
-+ 54.322u {vdd} 54.327u 0 56.926u 0 56.931u {vdd} 59.530u {vdd} 59.535u 0
-+ 62.134u 0 62.139u {vdd} 64.738u {vdd} 64.743u 0 75u 0 75.005u {vdd})
+* D is 1 for odd periods from 141.302 us, rests at 0 from 164.738 us and at 1 from 175 us
+vpattern pattern_src 0 pwl(0 0 141.302u 0 141.307u {vdd} 143.906u {vdd} 143.911u 0
++ 146.51u 0 146.515u {vdd} 149.114u {vdd} 149.119u 0 151.718u 0 151.723u {vdd}
++ 154.322u {vdd} 154.327u 0 156.926u 0 156.931u {vdd} 159.53u {vdd} 159.535u 0
++ 162.134u 0 162.139u {vdd} 164.738u {vdd} 164.743u 0 175u 0 175.005u {vdd})
 rpattern pattern_src pattern 1k
 xinv_db d_b pattern vdd_logic vss sg13g2_inv_1
 xinv_d d d_b vdd_logic vss sg13g2_inv_1
 
-* reset released at 40 us
-vrst rst_src 0 pwl(0 0 40u 0 40.005u {vdd})
+* reset released at 140 us, once the bias has settled to 0.1%
+vrst rst_src 0 pwl(0 0 140u 0 140.005u {vdd})
 rrst rst_src rst_n 1k
 
 .control
 set num_threads=1
 save v(sum) v(vout) v(d) v(vsum) v(vdump) v(vdd_logic) i(vdd_dac) v(xdac.cn) v(xdac.cp)
-tran 10n 85u 0 50n uic
+tran 10n 185u 0 50n uic
 let tend = time[length(time)-1]
-if tend lt 84.9u
+if tend lt 184.9u
   echo "dac_step: transient stopped at $&tend s"
   quit 1
 end
@@ -73,15 +73,15 @@ echo "dac_step: transient done"
 let qsum = (v(sum)-v(vout))*1e4
 let half = v(vdd_logic)[length(time)-1]/2
 
-* settled currents: D=1 from 46.51 us, D=0 from 49.114 us
+* settled currents: D=1 from 146.51 us, D=0 from 149.114 us
 let q1 = 0
 let q2 = 0
 let q3 = 0
 let q4 = 0
-meas tran q1 find qsum at=47.5u > /dev/null
-meas tran q2 find qsum at=49.0u > /dev/null
-meas tran q3 find qsum at=50.1u > /dev/null
-meas tran q4 find qsum at=51.6u > /dev/null
+meas tran q1 find qsum at=147.5u > /dev/null
+meas tran q2 find qsum at=149u > /dev/null
+meas tran q3 find qsum at=150.1u > /dev/null
+meas tran q4 find qsum at=151.6u > /dev/null
 let iref_n_na = -(q2-q1)/1.5
 let iref_p_na = (q4-q3)/1.5
 if iref_p_na < 10 or iref_n_na < 10
@@ -96,7 +96,7 @@ let edge = 1
 while edge le 10
   let te = -1
   meas tran te when v(d)=$&half cross=$&edge > /dev/null
-  if te < 41u
+  if te < 141u
     echo "dac_step: D edge $&edge not found"
     quit 1
   end
@@ -124,7 +124,7 @@ end
 
 * DAC supply over four periods of the pattern
 let idac = 1
-meas tran idac avg i(vdd_dac) from=46.510u to=56.926u > /dev/null
+meas tran idac avg i(vdd_dac) from=146.51u to=156.926u > /dev/null
 if idac > 0
   echo "dac_step: DAC supply measurement failed"
   quit 1
@@ -132,18 +132,18 @@ end
 let idac_ua = -idac*1e6
 
 * compliance: each half with SUM at VSUM, VSUM-0.1 V and VSUM+0.2 V
-meas tran qc0 find qsum at=66.5u > /dev/null
-meas tran qc1 find qsum at=68.0u > /dev/null
-meas tran qc2 find qsum at=69.5u > /dev/null
-meas tran qc3 find qsum at=71.0u > /dev/null
-meas tran qc4 find qsum at=72.5u > /dev/null
-meas tran qc5 find qsum at=74.0u > /dev/null
-meas tran qc6 find qsum at=76.5u > /dev/null
-meas tran qc7 find qsum at=78.0u > /dev/null
-meas tran qc8 find qsum at=79.5u > /dev/null
-meas tran qc9 find qsum at=81.0u > /dev/null
-meas tran qc10 find qsum at=82.5u > /dev/null
-meas tran qc11 find qsum at=84.0u > /dev/null
+meas tran qc0 find qsum at=166.5u > /dev/null
+meas tran qc1 find qsum at=168u > /dev/null
+meas tran qc2 find qsum at=169.5u > /dev/null
+meas tran qc3 find qsum at=171u > /dev/null
+meas tran qc4 find qsum at=172.5u > /dev/null
+meas tran qc5 find qsum at=174u > /dev/null
+meas tran qc6 find qsum at=176.5u > /dev/null
+meas tran qc7 find qsum at=178u > /dev/null
+meas tran qc8 find qsum at=179.5u > /dev/null
+meas tran qc9 find qsum at=181u > /dev/null
+meas tran qc10 find qsum at=182.5u > /dev/null
+meas tran qc11 find qsum at=184u > /dev/null
 let src_mid = (qc1-qc0)/1.5
 let src_low = (qc3-qc2)/1.5
 let src_high = (qc5-qc4)/1.5
