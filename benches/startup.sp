@@ -1,24 +1,5 @@
 Stico bias start-up from a supply ramp
 
-* degenerated composite diodes, as the DAC references
-.subckt refload_p pin vdd vss
-xr1 vdd r1 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr2 r1 r2 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr3 r2 r3 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr4 r3 s vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xm1 m pin s vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xm2 pin pin m vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
-.ends refload_p
-
-.subckt refload_n pin vss
-xr1 s r1 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr2 r1 r2 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr3 r2 r3 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr4 r3 vss vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xm1 m pin s vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-xm2 pin pin m vss sg13_lv_nmos w=8u l=1u ng=1 m=1
-.ends refload_n
-
 * one supply, 0 to vdd in 10 us, through the pad and rail resistance
 vdd vdd_src 0 pwl(0 0 10u {vdd})
 rdd vdd_src vdd 10
@@ -27,14 +8,19 @@ vss vss 0 0
 
 xdut vdd vss vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
 
-* receivers on every output
+* the real receivers: DAC and integrator held in reset, and the conveyor on its cell
+vrst rst_n 0 0
 vm_idacp l_idacp idacp 0
-xl_idacp l_idacp vdd vss refload_p
-xl_iconvp iconvp vdd vss refload_p
-xl_iinta iinta vdd vss refload_p
-xl_idacn idacn vss refload_n
-xl_iconvn iconvn vss refload_n
-xl_iconva iconva vss refload_n
+xdac vdd vss 0 vdd rst_n sum vdump l_idacp idacn stico_dac
+xint vdd vss sum vsum vint rst_n iinta stico_integrator
+vsetsrc vset_src 0 0.8
+rset vset_src vset 10k
+cset vset 0 5p
+ccell vset_src m 100p
+rsol m we 10k
+cpad we 0 2p
+xconv vdd vss vset we sum iconvp iconva stico_conveyor
+csum sum 0 40f
 cvsum vsum 0 20f
 cvth vth 0 20f
 cvdump vdump 0 20f
