@@ -8,7 +8,7 @@ NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all deps netlists test channel-tt signoff clean
+.PHONY: all deps netlists test channel-tt crossings signoff clean
 
 all: netlists
 
@@ -28,6 +28,9 @@ test: deps netlists
 
 channel-tt: deps netlists
 	signoff sim signoff/stico.toml channel --corner tt
+
+crossings: deps netlists
+	python3 benches/crossings.py --channel
 
 signoff: netlists
 	signoff run signoff/stico.toml

@@ -20,13 +20,12 @@ PERIOD = meas.PERIOD_S
 RESET_CYCLES = 4
 ERROR_WORDS = ("error", "timestep too small", "singular matrix", "aborted", "no such vector")
 
-# Solver settings. At reltol=1e-4 about half of the 256-cycle runs stop
-# with 'timestep too small' at a clock or delayed-clock edge, with a
-# different node blamed each time. reltol=1e-5 ran every typical and fast
-# run, but 5 of 7 slow-corner steps still stop. First-order gear had not
-# finished them after 55 min each, beyond CI's time, so a stopped run fails
-# the bench instead of being retried. The 1 TOhm shunt on every node leaks
-# 0.4 pA from SUM, far below the limits.
+# Solver settings, the same at every corner. reltol=1e-5 ran every typical
+# and fast step of the first channel where 1e-4 stopped about half of them,
+# and the breakpoint sources in each step deck carry the switching events
+# that still stopped it (see breakpoint_sources). A stopped run fails the
+# bench and is never retried. The 1 TOhm shunt on every node leaks 0.4 pA
+# from SUM, far below the limits.
 SOLVER_OPTIONS = "rshunt=1e12 reltol=1e-5"
 
 STEP_DECK = """* channel step {name}
@@ -58,6 +57,9 @@ rrst rst_src rst_n 1k
 
 xch vdd vss we vset clk rst_n bit stico_channel
 cbit bit 0 50f
+
+* timestep breakpoints through the delayed-clock window of every cycle
+{breakpoints}
 
 * solver settings, written by the bench
 .option {options}
@@ -118,6 +120,23 @@ echo "cint_f = $&cint"
 .endc
 .end
 """
+
+
+def breakpoint_sources(half, period):
+    """Unloaded pulse sources whose corners hold the timestep short after each CLK rise.
+
+    The kit cells and the StrongARM that switch inside one long step drive
+    Newton to NaN, from which ngspice cannot retry ('timestep too small').
+    ngspice cuts the step at each source corner, so six 10 ns pulses cover
+    the delayed-clock edge from 20 to 140 ns after CLK rises at every
+    corner, at about the cost of the reltol=1e-5 run alone.
+    """
+    lines = []
+    for number in range(6):
+        start = half + 20e-9 + number * 20e-9
+        lines.append(f"vbp{number} bp{number} 0 pulse(0 1 {start:.6e} 1n 1n 8n {period})")
+        lines.append(f"rbp{number} bp{number} 0 1meg")
+    return "\n".join(lines)
 
 
 def parse():
@@ -231,7 +250,8 @@ def main():
         deck.write_text(STEP_DECK.format(
             **common, name=name, vset=args.vset, input=f"{value}n", half=PERIOD / 2, high=PERIOD / 2 - 5e-9,
             period=PERIOD, reset_end=reset_end, reset_rise=reset_end + 5e-9, stop=stop,
-            max_step=args.max_step, data=deck.with_suffix(".txt").name, options=SOLVER_OPTIONS))
+            max_step=args.max_step, data=deck.with_suffix(".txt").name, options=SOLVER_OPTIONS,
+            breakpoints=breakpoint_sources(PERIOD / 2, PERIOD)))
         decks.append((value, deck))
 
     # run the decks side by side, one thread each

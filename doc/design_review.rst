@@ -131,3 +131,115 @@ Second review
        run one step of each stopped in the simulator and was rerun at
        first-order gear, giving 0.024 and 0.018 mV. The bench no longer
        reruns, so both rows are open in ``signoff/pending``.
+
+Review of the first channel
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Input noise of 633 pA at tt, pure 1/f, led by the bias master and
+       its undegenerated output units.
+     - serious
+     - Every master and output unit of the bias and every DAC unit sits on
+       rhigh degeneration under a self-cascode, and I_B' is fed by a
+       replica of I_B, so the bias unit of the conveyor cancels at SUM.
+     - ``noise`` at every corner (row ``noise``). ``benches/noise_rank.py``
+       prints the largest device contributions and the share of each block
+       from the same run.
+   * - 11
+     - The Vgs/R reference leaves the Iref window at the crossings (176 and
+       532 nA).
+     - serious
+     - Weak-inversion beta multiplier on rsil with start-up.
+     - ``bias_op`` at the corners and at the crossings (``make
+       crossings``, ``doc/crossings.rst``), ``startup`` (row
+       ``bias_startup``), ``range_margin``.
+   * - 12
+     - Channel steps stop with 'timestep too small' at digital events.
+     - serious
+     - Not fixed. The mechanism is found (Newton iterates of switching kit
+       cells and the StrongARM running to NaN, from which ngspice cannot
+       retry) and recorded in ``doc/failures.rst``.
+     - ``channel`` and ``mismatch`` at every corner. The rows that lose
+       their figure are listed in ``signoff/pending``.
+   * - 13
+     - Untrimmed offset of -19 to +54 nA from separate I_B and I_B' chains.
+     - serious
+     - I_B' from a 1:1 replica of I_B, and matched, degenerated bias and DAC
+       units.
+     - ``range_margin_mismatch`` and the offset sigma printed by
+       ``mismatch`` (row ``offset_sigma``). ``conveyor_op`` prints the
+       conveyor's own offset.
+   * - 14
+     - The integrator OTA carries too little current, SUM leaves its window
+       at fast, and ``integrator_stb`` stops at fast.
+     - moderate
+     - 1.28 uA tail, at least 1.17 uA of output current at every corner,
+       and 46 to 52 dB of gain over VTH +- 0.30 V.
+     - ``integrator_stb`` at every corner (row ``integrator_pm``),
+       ``integrator_op`` (``iout_min_na``, ``gain_db_min``), and the rows
+       ``sum_excursion_low`` and ``sum_excursion_high`` on ``channel``.
+   * - 15
+     - A channel step costs about 16 CPU-minutes against 3.
+     - moderate
+     - Not met. The faster settings stop more often (finding 12).
+     - ``step_seconds`` printed by ``channel``, and the CI time in the
+       README.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - On a flat extracted core the integrator loop has no device that the
+       Tian probe can open.
+     - serious
+     - ``stico_core`` will bring INT_OUT and VINT out on separate pins.
+     - Not built yet (pending ``layout``).
+   * - 17
+     - The small-signal benches accept a railed integrator.
+     - moderate
+     - The benches also fail when VINT is more than 0.30 V from VTH.
+     - ``noise``, ``integrator_stb`` and ``conveyor_stb``. ``noise`` now
+       sets its redox current so that VINT sits at VTH.
+   * - 18
+     - With 1% per pair, the offset sigma is about 9 nA, and each millivolt
+       of core-pair offset moves Iref by 1.4%.
+     - moderate
+     - I_B' from a replica of I_B, and the beta multiplier's core pair sized
+       for 0.38 mV sigma.
+     - ``range_margin_mismatch``, and ``mismatch``, which prints each
+       sample's ``iref_na``.
+   * - 19
+     - Reference noise common to both DAC halves reaches the band as gain
+       noise.
+     - moderate
+     - ``noise`` runs a second case with only the sink half on SUM and
+       prints ``dac_sink_pa``. The model is to carry it as gain noise.
+     - ``noise`` (``dac_sink_pa``). The ``sndr`` bench is not built yet
+       (pending ``model``).
+   * - 20
+     - The pad pole at 700 nA of pass current at ss, -20 C with bcs
+       passives leaves about 54 deg.
+     - moderate
+     - The pass device holds 748 nA at VSET = 0.75 V there with its gate
+       0.12 V above the OTA floor.
+     - ``conveyor_stb`` at that crossing (``make crossings``). The OTA's
+       non-dominant poles are not measured apart from the loop.
+

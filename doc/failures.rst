@@ -40,6 +40,14 @@ Top headroom at ff, 85 C, 1.08 V
    MC2 entered triode at -250 nA and the WE shift reached 0.48 mV. Shorter
    top sources (0.5u/5u) and a 0.3u/10u vcp diode brought it to 0.038 mV.
 
+Input noise through separate I_B and I_B' chains
+   I_B and I_B' came from separate PMOS and NMOS bias units, so the noise
+   and mismatch of both chains reached SUM. The NMOS reference of I_B' is
+   now fed by a 1:1 PMOS replica of I_B (MPX) off the same gate, so the
+   bias unit and MPR are common to both and cancel at SUM. The ``noise``
+   bench fell from 633 to 332 pA at tt with the old bias, and the conveyor
+   alone now gives 21 pA.
+
 NMOS bias mirrors 60% high
    With L = 2u the bias mirrors gave about 60% more current than their
    diode. They are now L = 8u, still about 20% high, and the sizes are set
@@ -69,16 +77,57 @@ Transition charge of 2 fC at the fast corner
    is now taken from a follower matched to the VDUMP follower, which
    leaves less than 0.8 mV between them and 0.95 fC per transition.
 
-Beta multiplier out of the Iref window
-   A beta multiplier on rppd gave 327, 464 and 658 nA at the slow, typical
-   and fast corners, and rhigh was worse. rsil would need about 30,000
-   squares. The reference is now Vgs of a W/L = 0.5 NMOS across rhigh,
-   whose falling Vgs tracks the falling sheet resistance. It holds 295 to
-   367 nA at the three corners but not at the crossings of process against
-   passives, which are listed in ``signoff/pending``.
+Vgs/R reference out of the Iref window at the crossings
+   A reference of Vgs across rhigh held 295 to 367 nA at the three corners,
+   but its threshold and sheet spreads add at the crossings of process
+   against passives (176 nA at ff, 85 C with wcs passives, 532 nA at ss,
+   -20 C with bcs passives). It was replaced by a weak-inversion beta
+   multiplier on rsil, whose PTAT slope the rsil temperature coefficient
+   cancels.
+
+Beta multiplier moving 9% with process
+   The core pair sat at very different drain voltages, and these devices
+   shift their threshold with Vds. Matched cascodes on both pair devices
+   (MN1C, MN2C) fixed it. MN1 then entered triode at ff and 85 C, so it has
+   a moderate W/L and a follower (MF) holding its drain.
+
+Bias noise of 600 pA
+   The 1u/4u master and undegenerated 1u/4u output units made almost all
+   of the input noise (``noise`` at tt: 374 pA from the PMOS master alone).
+   Every master and output unit now sits on rhigh degeneration under a
+   self-cascode, the master resistors are 1.5 um wide for matching, and
+   the bias share of the input noise is 19 pA at tt.
+
+Start-up tail against the DAC bench
+   The large gate area on the new bias lines settles with a time constant
+   of about 6 us, so Iref reaches 0.1% only after 46 us. ``dac_step``
+   switched from 41 us and read 2.43 fC per transition at slow. Its pattern
+   now starts at 141 us, which gives 1.15 fC.
+
+DAC noise of 54 pA from its references
+   The 1u/4u DAC reference devices and their 4x mirrors carried 54 and
+   37 pA. Each half is now five identical self-cascoded units over their
+   own rhigh, one of them the reference, with the largest drop the SUM
+   window allows (0.18 V PMOS, 0.13 V NMOS). The DAC gives 21.9 pA at tt,
+   17.7 pA of it rhigh thermal noise, which that drop bounds.
+
+DAC copies 4% high at the fast corner
+   With 10u/10u bottom devices the NMOS reference diode sat at Vgs near
+   0.10 V, its self-cascode was in triode, and the outputs copied 4% high.
+   A W/L of 1/8 (4u/32u) fixed it. Plain-diode references copied about 30%
+   low on the PMOS side, so the references are units identical to the
+   outputs.
 
 Integrator and comparator
 -------------------------
+
+Integrator short of current at the fast corner
+   SUM stepped +65 mV while 529 nA flowed at tt and dipped 114 mV below
+   VSUM at -250 nA at fast, and ``integrator_stb`` stopped at fast. The
+   tail is now 16 units (1.28 uA) and the fold sinks 20 units, with a
+   0.5 pF cap_cmim on the OTA output setting the crossover near 3 MHz.
+   Widening the devices along with the current had dropped the phase
+   margin to 50 deg, so only the current was scaled.
 
 Integrator gain of 43 dB
    The vcn diode (0.4u/5u) left the folding sinks at 22 to 78 mV, in
@@ -113,8 +162,21 @@ Channel simulation
    stopped. Reruns at first-order gear completed the two VSET steps but
    had not finished the slow-corner steps after 55 min each, which does not
    fit CI's time. The bench therefore fails a stopped run, and the
-   slow-corner rows are listed in ``signoff/pending``. The cause is not
-   found yet.
+   slow-corner rows are listed in ``signoff/pending``. With the
+   kit models' voltage-limit warnings on (``SWSOA=1``) and ngspice's debug
+   output, every stop shows Newton iterates in a chain of gates or a latch
+   that switches inside one long step running to 1e3 to 1e12 V and then to
+   NaN. The PSP models have no voltage limiting, and a retried step starts
+   from the last, already NaN, iterate, so every smaller step fails too.
+   Replayed alone on recorded inputs, the kit delay cell and the kit
+   flip-flop of the comparator each blew up, and then the StrongARM's
+   inner nodes at the CLK rising edge. A comparator with its own
+   flip-flop and edge squaring from sg13_lv devices and 60 fF on the
+   StrongARM outputs made the stop rarer but did not remove it (a slow
+   256-cycle step still stopped at cycle 110), and one typical 256-cycle
+   step took 899 s at reltol=1e-4 with KLU, close to the old figure. That
+   comparator is not taken into the channel, and the slow-corner rows stay
+   listed.
 
 Reset released on a clock edge
    The first channel decks released RST_N on a falling CLK edge, so two
