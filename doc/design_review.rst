@@ -165,9 +165,11 @@ Review of the first channel
    * - 12
      - Channel steps stop with 'timestep too small' at digital events.
      - serious
-     - Not fixed. The mechanism is found (Newton iterates of switching kit
-       cells and the StrongARM running to NaN, from which ngspice cannot
-       retry) and recorded in ``doc/failures.rst``.
+     - Partly fixed. The mechanism is found (Newton iterates of switching
+       kit cells and the StrongARM running to NaN, from which ngspice
+       cannot retry) and recorded in ``doc/failures.rst``. Timestep
+       breakpoints through each delayed-clock window let every typical and
+       fast step complete; 4 of 7 slow steps still stop.
      - ``channel`` and ``mismatch`` at every corner. The rows that lose
        their figure are listed in ``signoff/pending``.
    * - 13

@@ -175,8 +175,17 @@ Channel simulation
    StrongARM outputs made the stop rarer but did not remove it (a slow
    256-cycle step still stopped at cycle 110), and one typical 256-cycle
    step took 899 s at reltol=1e-4 with KLU, close to the old figure. That
-   comparator is not taken into the channel, and the slow-corner rows stay
-   listed.
+   comparator is not taken into the channel.
+
+Channel stops at tt after the block changes
+   With the new bias, DAC, conveyor and integrator, two of the seven
+   typical steps stopped at reltol=1e-5 (0 nA at 199 us, +200 nA at
+   316 us). Six unloaded pulse sources in each step deck now put timestep
+   breakpoints through the delayed-clock window, 20 to 140 ns after every
+   CLK rise, so no kit cell switches inside one long step. Both steps then
+   ran to the end in 1016 and 1142 s, and every typical and fast step of
+   the CI run completed. At the slow corner 4 of 7 steps still stop, so
+   its rows stay listed.
 
 Reset released on a clock edge
    The first channel decks released RST_N on a falling CLK edge, so two

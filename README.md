@@ -45,56 +45,65 @@ estimated wire loads on WE, SUM, VINT, CLK and D.
 
 | cell | contents |
 |---|---|
-| stico_bias | Vgs/R reference on rhigh with start-up, cascoded Iref/4 outputs, VSUM, VTH = VDD/2, VDUMP follower |
-| stico_conveyor | wide-swing folded-cascode OTA with NMOS inputs, PMOS pass device in its own well, I_B and I_B' of 400 nA |
-| stico_integrator | PMOS-input folded cascode, C_INT of four 1 pF cap_cmim units, reset switch |
+| stico_bias | weak-inversion beta multiplier on rsil with start-up, 80 nA output units on rhigh degeneration under self-cascodes, VSUM, VTH = VDD/2, VDUMP follower; ICONVN is spare since the conveyor takes I_B' from a replica |
+| stico_conveyor | wide-swing folded-cascode OTA with NMOS inputs, PMOS pass device in its own well, I_B of 400 nA, and I_B' fed by a 1:1 replica of I_B |
+| stico_integrator | PMOS-input folded cascode with a 1.28 uA tail, C_INT of four 1 pF cap_cmim units, reset switch |
 | stico_comparator | StrongARM, NOR SR latch, RC delay of tau_D, kit flip-flop |
-| stico_dac | degenerated, cascoded PMOS source and NMOS sink of Iref, steered by kit gates |
+| stico_dac | PMOS source and NMOS sink of Iref, each four self-cascoded units over rhigh beside an identical reference unit, steered by kit gates |
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), from the
-first full CI run of `signoff run signoff/stico.toml` on a clean clone. The
-slow-corner channel figures are missing because that run's channel steps
-stopped in the simulator (see `doc/failures.rst`).
+Every figure below is from the schematic (no layout exists yet), from one
+CI run of `signoff run signoff/stico.toml` on a clean clone of this
+revision, which took 3556 s on eight cores. The run before it, on the first
+channel, took 3059 s. The slow-corner channel figures are missing because
+4 of that corner's 7 steps stopped in the simulator (see
+`doc/failures.rst`).
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| DC gain and linearity error, offset removed | <= 1.5% FS | 0.21% | no figure | 0.22% | channel |
-| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.016 mV | no figure | 0.017 mV | channel |
-| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 69.4 deg | 68.5 deg | 69.8 deg | conveyor_stb |
-| integrator phase margin, operation and reset | >= 55 deg | 60.0 deg | 59.3 deg | stops at VTH + 0.3 V | integrator_stb |
-| bias start-up from a 10 us ramp | <= 100 us | 7.1 us | 9.5 us | 5.9 us | startup |
-| input-referred noise, 1 Hz to 1.5 kHz (.noise estimate) | <= 50 pA | 633 pA | 618 pA | 639 pA | noise |
-| analog power, 32 cycles at zero input | | 8.4 uW | | | power |
-| Iref measured on the DAC (plan: 270 to 400 nA) | | 328.7 nA | | 366.6 nA | channel |
-| zero-input offset | | 1.36 nA | | 6.26 nA | channel |
-| Iref less 250 nA and offset | >= 0 | 77.0 nA | no figure | 109.9 nA | channel |
-| tau_D from the bit edges (plan: 20 to 130 ns) | | 53.7 ns | | 31.1 ns | channel |
+| DC gain and linearity error, offset removed | <= 1.5% FS | 0.19% | no figure | 0.15% | channel |
+| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.017 mV | no figure | 0.016 mV | channel |
+| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 70.2 deg | 68.3 deg | 69.6 deg | conveyor_stb |
+| integrator phase margin, operation and reset | >= 55 deg | 71.8 deg | 73.1 deg | 70.5 deg | integrator_stb |
+| bias start-up from a 10 us ramp | <= 100 us | 22.6 us | 20.9 us | 27.3 us | startup |
+| input-referred noise, 1 Hz to 1.5 kHz (.noise estimate) | <= 50 pA | 36.3 pA | 29.7 pA | 45.6 pA | noise |
+| the same, sink half of the DAC alone on SUM | | 53.8 pA | 47.9 pA | 60.2 pA | noise |
+| analog power, 32 cycles at zero input | | 11.1 uW | | | power |
+| Iref measured on the DAC (plan: 270 to 400 nA) | | 323.2 nA | | 384.5 nA | channel |
+| zero-input offset | | 0.74 nA | | 1.42 nA | channel |
+| Iref less 250 nA and offset | >= 0 | 72.4 nA | no figure | 133.8 nA | channel |
+| SUM less VSUM over the steps | -100 to +200 mV | -54 to +52 mV | no figure | -62 to +59 mV | channel |
+| tau_D from the bit edges (plan: 20 to 130 ns) | | 53.8 ns | | 31.1 ns | channel |
 
 Over the six fixed-seed mismatch samples at tt (`mismatch`, 64 cycles at 0
-and +-200 nA) the gain error is 0.13 to 0.26% FS, the offset runs from -18.8
-to +54.4 nA, the WE offset from VSET from -2.0 to +3.2 mV, and the range
-margin stays 21 to 79 nA above zero.
+and +-200 nA) the gain error is 0.04 to 0.16% FS, Iref runs from 318.5 to
+327.3 nA, the offset from -8.7 to +4.8 nA (sigma 4.5 nA), the WE offset
+from VSET from -6.3 to -0.6 mV (sigma 2.2 mV), and the range margin stays
+65.6 to 74.6 nA above zero. The first channel's offset ran from -18.8 to
++54.4 nA.
 
-The noise, the integrator at fast, the slow-corner channel and the rows of
-the decimator, the model and the power total are open, each with its
-reason, in `signoff/pending`. The noise is 1/f noise of the DAC and bias
-mirror devices and needs a redesign of those devices.
+The noise stretch of 30 pA is met only at the slow corner. The noise
+bench's post-processing (`post.log` of each run) splits the typical 36.3 pA
+into 21.9 pA from the DAC, 21.4 pA from the conveyor and 19.4 pA from the
+bias. The thermal noise of the degeneration resistors dominates each, and
+the drop they may take is bounded by the SUM window and the supply.
 
-In the typical-corner run each 256-cycle channel step took 15 to 18
-minutes, with eight ngspice runs sharing the eight cores (about 16 minutes
-of CPU each), against an aim of 3 minutes on one thread. The CI run that
-made these figures did not finish its slow-corner reruns at first-order
-gear and was ended after 73 minutes, so the CI time is not recorded yet.
-The bench no longer reruns, and without the reruns the whole run is
-estimated at about an hour on eight cores.
+The slow-corner channel, its VSET steps and the rows of the decimator, the
+model and the power total are open, each with its reason, in
+`signoff/pending`.
 
-## Notes on the +200 nA run
+Each 256-cycle channel step took 899 to 1220 s at tt and 935 to 1017 s at
+fast, with eight ngspice runs sharing the eight cores, against an aim of
+3 minutes on one thread.
 
-The plot below is the +200 nA step of the channel run at the typical corner
-(schematic, `signoff sim signoff/stico.toml channel --corner tt`), over eight
-cycles in the middle of its 256-cycle window.
+## Notes on the +200 nA run of the first channel
+
+The plot below is the +200 nA step of the first channel's run at the
+typical corner (schematic, `signoff sim signoff/stico.toml channel --corner
+tt`), over eight cycles in the middle of its 256-cycle window. It shows the
+blocks before the bias, DAC, conveyor and integrator changes listed in
+`doc/failures.rst`, and has not been made again for them.
 
 ![Channel at +200 nA](doc/channel_200na.png)
 
@@ -134,14 +143,19 @@ Run the tests:
 `bash .ci/run` builds the netlists, runs the tests, prints `signoff/pending`
 and runs `signoff run signoff/stico.toml` on every bench and corner.
 `signoff sim signoff/stico.toml BENCH --corner tt` runs one bench while you
-design.
+design. `make crossings` runs the block benches at the crossings of process,
+supply, temperature and passives that the CI corners do not cover, and
+writes its runs to `build/crossings/`.
 
 The benches are in `benches/`. `channel.py` runs the channel steps as
 parallel ngspice processes, one thread each, and `stico_meas.py` holds its
 measurement, which `tests/test_meas.py` checks on ideal bitstreams and on
-bad input.
+bad input. After each `noise` run, `noise_rank.py` prints the largest device
+contributions and each block's share, input-referred, to the run's
+`post.log`.
 
 ## Documents
 
 - `doc/design_review.rst`: faults found in the plan, and the run that covers each
 - `doc/failures.rst`: design failures met, with cause and fix
+- `doc/crossings.rst`: the block benches at the crossings
