@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -90,7 +89,8 @@ def run_channel(name, crossing, out, vset):
     """Run the channel bench at one crossing through a header of its own."""
     folder = out / name / f"channel_vset_{vset}"
     folder.mkdir(parents=True, exist_ok=True)
-    base = signoff_sim("bias_op", crossing["base"])
+    # the noise bench instantiates all five blocks, so its cells.spice holds them
+    base = signoff_sim("noise", crossing["base"])
     init = base.parents[2] / "spice" / ".spiceinit"
     shutil.copy(init, folder / ".spiceinit")
     options = next(line for line in (base / "run.sp").read_text().splitlines() if line.startswith(".option"))
@@ -125,8 +125,7 @@ def main():
         # signoff empties a bench's run folder, so one bench at a time
         results = [run_block(bench, name, crossing, out) for bench in args.benches.split(",") if bench]
         if args.channel and name == "ss_cold_bcs":
-            with ThreadPoolExecutor(max_workers=1) as pool:
-                results.append(pool.submit(run_channel, name, crossing, out, 0.75).result())
+            results.append(run_channel(name, crossing, out, 0.75))
         for bench, status, found in results:
             failed += status != "ran"
             values = ", ".join(f"{key}={value:.4g}" for key, value in found) or "no figures"

@@ -72,7 +72,9 @@ passives the pass device carries 748 nA at +250 nA with Iref at its
 bias units at 100 nA, holds its gate at 0.30 V, 0.12 V above the OTA's
 floor, and WE within 0.02 mV of VSET.
 
-Not run: the channel at VSET = 0.75 V at ss, -20 C with bcs passives
-(``make crossings`` runs it with ``--channel``), because its 64-cycle
-steps were not fitted into this revision's runs. It is listed in
-``signoff/pending``.
+The channel at VSET = 0.75 V at ss, -20 C with bcs passives (``python3
+benches/crossings.py --only ss_cold_bcs --benches "" --channel``, 64
+cycles at 0 and +-250 nA) gave no figure: its 0 nA step ran to the end in
+330 s, and its +250 nA step stopped with 'timestep too small' at 113 us,
+as the slow-corner channel steps do (``doc/failures.rst``). It is listed
+in ``signoff/pending``.
