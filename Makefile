@@ -3,7 +3,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := stico_bias stico_conveyor stico_integrator stico_comparator stico_dac
+CELLS := stico_bias stico_conveyor stico_core stico_comparator
 NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'

@@ -82,8 +82,7 @@ IREF_DECK = """* channel DAC currents and C_INT
 * bias, DAC and integrator in the channel's order, so that a mismatch
 * sample draws the same devices as the channel decks
 xbias vdd vss vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
-xdac vdd vss d d_b rst_n sum_hold vdump idacp idacn stico_dac
-xint vdd vss sum_c vsum vint_c rst_n iinta stico_integrator
+xcore vdd vss sum_hold vsum vint_c int_out_c rst_n iinta d d_b vdump idacp idacn stico_core
 
 * supplies and receivers of the other bias outputs
 vdd vdd 0 {vdd}
@@ -103,10 +102,8 @@ vdb db_src 0 pwl(0 {vdd} {switch} {vdd} {switch_end} 0)
 rdb db_src d_b 1k
 vrst rst_n 0 {vdd}
 
-* C_INT seen from SUM with VINT driven
+* C_INT seen from SUM with VINT driven and INT_OUT left open
 vintac vint_c 0 dc {vint_dc} ac 1
-vsumac sum_c vsum_ac 0
-esumc vsum_ac 0 vsum 0 1
 
 .control
 tran 20n {stop} 0 100n
@@ -115,7 +112,7 @@ meas tran isink avg i(vsumamp) from={sink_from} to={sink_to}
 echo "iref_source_a = $&isource"
 echo "iref_sink_a = $&isink"
 ac lin 1 1k 1k
-let cint = mag(i(vsumac))/(2*pi*1e3)
+let cint = mag(i(vsumamp))/(2*pi*1e3)
 echo "cint_f = $&cint"
 .endc
 .end

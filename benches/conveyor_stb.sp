@@ -13,8 +13,7 @@ cset vset 0 5p
 * integrator's reset switch gives SUM its DC path
 vrst rst_n 0 0
 xbias vdd vss vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
-xdac vdd vss 0 vdd rst_n sum vdump idacp idacn stico_dac
-xint vdd vss sum vsum vint rst_n iinta stico_integrator
+xcore vdd vss sum vsum vint vint rst_n iinta 0 vdd vdump idacp idacn stico_core
 cvint vint 0 30f
 cvdump vdump 0 20f
 

@@ -1,24 +1,5 @@
 Stico DAC steps into a held SUM
 
-* degenerated composite diodes for the bias outputs the DAC does not use
-.subckt refload_p pin vdd vss
-xr1 vdd r1 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr2 r1 r2 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr3 r2 r3 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr4 r3 s vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xm1 m pin s vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xm2 pin pin m vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
-.ends refload_p
-
-.subckt refload_n pin vss
-xr1 s r1 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr2 r1 r2 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr3 r2 r3 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr4 r3 vss vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xm1 m pin s vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-xm2 pin pin m vss sg13_lv_nmos w=8u l=1u ng=1 m=1
-.ends refload_n
-
 * supplies: bias, DAC and bench logic apart, all ramped from 0
 vdd vdd 0 pwl(0 0 10u {vdd})
 vdd_dac vdd_dac 0 pwl(0 0 10u {vdd})
@@ -26,12 +7,22 @@ vdd_logic vdd_logic 0 pwl(0 0 10u {vdd})
 vss vss 0 0
 
 xbias vdd vss vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
-xdac vdd_dac vss d d_b rst_n sum vdump idacp idacn stico_dac
 
-xl_iconvp iconvp vdd vss refload_p
-xl_iinta iinta vdd vss refload_p
-xl_iconvn iconvn vss refload_n
-xl_iconva iconva vss refload_n
+* core on its own supply; VINT follows SUM, so C_INT carries no charge
+* when the bench steps SUM, and INT_OUT is left open
+xcore vdd_dac vss sum vsum vint int_out rst_n iinta d d_b vdump idacp idacn stico_core
+evint vint 0 sum 0 1
+
+* the conveyor on its cell receives the other bias outputs
+vsetsrc vset_src 0 0.8
+rset vset_src vset 10k
+cset vset 0 5p
+ccell vset_src m 100p
+rsol m we 10k
+cpad we 0 2p
+xconv vdd vss vset we conv_sum iconvp iconva stico_conveyor
+vconvsum conv_sum vsum 0
+rconvn iconvn vss 1meg
 cvth vth 0 20f
 cvdump vdump 0 20f
 
@@ -60,7 +51,7 @@ rrst rst_src rst_n 1k
 
 .control
 set num_threads=1
-save v(sum) v(vout) v(d) v(vsum) v(vdump) v(vdd_logic) i(vdd_dac) v(xdac.cn) v(xdac.cp)
+save v(sum) v(vout) v(d) v(vsum) v(vdump) v(vdd_logic) i(vdd_dac)
 tran 10n 185u 0 50n uic
 let tend = time[length(time)-1]
 if tend lt 184.9u
@@ -122,14 +113,14 @@ while edge le 10
   let edge = edge + 1
 end
 
-* DAC supply over four periods of the pattern
-let idac = 1
-meas tran idac avg i(vdd_dac) from=146.51u to=156.926u > /dev/null
-if idac > 0
-  echo "dac_step: DAC supply measurement failed"
+* core supply over four periods of the pattern
+let icore = 1
+meas tran icore avg i(vdd_dac) from=146.51u to=156.926u > /dev/null
+if icore > 0
+  echo "dac_step: core supply measurement failed"
   quit 1
 end
-let idac_ua = -idac*1e6
+let icore_ua = -icore*1e6
 
 * compliance: each half with SUM at VSUM, VSUM-0.1 V and VSUM+0.2 V
 meas tran qc0 find qsum at=166.5u > /dev/null
@@ -156,6 +147,6 @@ echo "dac_step: sink nA at SUM-VSUM 0, -0.1, +0.2 V: $&snk_mid $&snk_low $&snk_h
 echo "iref_p_na = $&iref_p_na"
 echo "iref_n_na = $&iref_n_na"
 echo "qtrans_fc = $&qtrans_fc"
-echo "idac_ua = $&idac_ua"
+echo "icore_ua = $&icore_ua"
 .endc
 .end

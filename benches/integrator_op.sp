@@ -22,6 +22,10 @@ vddb vddb 0 {vdd}
 vcmp vdd_cmp 0 {vdd}
 vdrv vdrv 0 {vdd}
 
+* the DAC of each core copy is idle: its units are off and both halves
+* steered to VDUMP, so it only loads SUM
+vdumpsrc vdump_idle 0 {vsum}
+
 * bias voltages from stico_bias, with some source impedance
 vsumsrc vsum_src 0 {vsum}
 rsum vsum_src vsumb 10k
@@ -36,7 +40,7 @@ vsuma vsuma 0 {vsum} ac 1
 vrsta rsta_src 0 0
 xrsta rsta_n rsta_src vdrv 0 sg13g2_inv_1
 ibiasa iinta 0 {ibias}
-xgain vdda 0 suma vsuma vinta rsta_n iinta stico_integrator
+xgain vdda 0 suma vsuma vinta vinta rsta_n iinta 0 0 vdump_idle vdda 0 stico_core
 vshift vinta servo 0
 lservo servo suma 1e18
 cservo suma 0 1e3
@@ -49,13 +53,13 @@ ibiaso iinto 0 {ibias}
 vsumo vsumo 0 {vsum}
 vsumdrv sumo 0 {vsum}
 vinto vinto 0 {vth}
-xcurrent vddo 0 sumo vsumo vinto vddo iinto stico_integrator
+xcurrent vddo 0 sumo vsumo vinto vinto vddo iinto 0 0 vdump_idle vddo 0 stico_core
 
 * Transient copy: DAC-like current steps into SUM through its 0.3 pF
 vrstb rstb_src 0 pwl(0 {vdd} {trel} {vdd} {trel+5n} 0)
 xrstb rst_n rstb_src vdrv 0 sg13g2_inv_1
 ibiasb iintb 0 {ibias}
-xdut vddb 0 sum vsumb vint rst_n iintb stico_integrator
+xdut vddb 0 sum vsumb vint vint rst_n iintb 0 0 vdump_idle vddb 0 stico_core
 csum sum 0 0.3p
 cwire vint 0 30f
 isum 0 sum pwl(0 0 {ta} 0 {ta+5n} -320n

@@ -14,8 +14,7 @@ xbias vdd 0 vsumb vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
 vrst rst_src 0 0
 xrst rst_n rst_src vdrv 0 sg13g2_inv_1
 
-* the other blocks on SUM: conveyor with its cell, and the DAC with both
-* halves steered into SUM, so that its DC currents nearly cancel
+* the conveyor with its cell on SUM
 vsetsrc vset_src 0 0.8
 rset vset_src vset 10k
 cset vset 0 5p
@@ -25,11 +24,11 @@ rsol m we 10k
 cpad we 0 2p
 cwe we 0 60f
 xconv vdd 0 vset we sum iconvp iconva stico_conveyor
-xdac vdd 0 vdrv vdrv rst_n sum vdump idacp idacn stico_dac
 cvdump vdump 0 20f
 
-* integrator with its loads: SUM wiring, VINT wire and the real comparator
-xdut vdd 0 sum vsumb vint rst_n iinta stico_integrator
+* core with its loads: SUM wiring, VINT wire and the real comparator; both
+* DAC halves are steered into SUM, so that their DC currents nearly cancel
+xdut vdd 0 sum vsumb vint int_out rst_n iinta vdrv vdrv vdump idacp idacn stico_core
 csum sum 0 40f
 cwire vint 0 30f
 vclk clk_src 0 0
@@ -44,11 +43,10 @@ xcmp vdd_cmp 0 vint vth clk rst_n d d_b stico_comparator
 rbig vint sum 1meg
 idc sum 0 0
 
-* Break point: ota_out and VINT are joined inside the cell by an rsil
-* resistor. vinj is placed across it, so the loop runs through vinj alone,
-* and iinj injects into ota_out.
-vinj vint xdut.ota_out dc 0 ac 0
-iinj 0 xdut.ota_out dc 0 ac 0
+* break point between the core's INT_OUT and VINT pins, which the channel
+* joins; iinj injects into INT_OUT
+vinj vint int_out dc 0 ac 0
+iinj 0 int_out dc 0 ac 0
 
 .control
 set num_threads=1
@@ -144,7 +142,7 @@ while ncase lt 4
   alter vinj acmag = 1
   alter iinj acmag = 0
   ac dec 20 100 1g
-  let tv = -v(xdut.ota_out)/v(vint)
+  let tv = -v(int_out)/v(vint)
   set run1 = $curplot
 
   * run 2, current injection

@@ -20,8 +20,7 @@ cpad we 0 2p
 * their noise counts twice
 vdb d_b 0 {vdd}
 xbias vdd vss vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
-xdac vdd vss vdd d_b vdd sum vdump idacp idacn stico_dac
-xint vdd vss sum vsum vint vdd iinta stico_integrator
+xcore vdd vss sum vsum vint vint vdd iinta vdd d_b vdump idacp idacn stico_core
 xconv vdd vss vset we sum iconvp iconva stico_conveyor
 xcmp vdd vss vint vth 0 vdd dq dqb stico_comparator
 cwe we 0 60f

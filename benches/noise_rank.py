@@ -75,7 +75,7 @@ def report(path, title, count):
         raise RawError(f"{path.name}: devices sum to {summed * 1e12:.1f} pA against {total * 1e12:.1f} pA")
     blocks = collections.defaultdict(float)
     for name, value in devices.items():
-        blocks[name.split(".")[0]] += value * value
+        blocks[name.rsplit(".", 1)[0] if "." in name else name] += value * value
     shares = ", ".join(f"{name} {power ** 0.5 * 1e12:.1f}" for name, power in
                        sorted(blocks.items(), key=lambda item: -item[1]))
     print(f"noise, {title}: {total * 1e12:.1f} pA rms input-referred; by block (pA): {shares}")

@@ -11,8 +11,7 @@ xdut vdd vss vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
 * the real receivers: DAC and integrator held in reset, and the conveyor on its cell
 vrst rst_n 0 0
 vm_idacp l_idacp idacp 0
-xdac vdd vss 0 vdd rst_n sum vdump l_idacp idacn stico_dac
-xint vdd vss sum vsum vint rst_n iinta stico_integrator
+xcore vdd vss sum vsum vint vint rst_n iinta 0 vdd vdump l_idacp idacn stico_core
 vsetsrc vset_src 0 0.8
 rset vset_src vset 10k
 cset vset 0 5p

@@ -5,12 +5,10 @@
 * bias
 xbias VDD VSS vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
 
-* current DAC, placed right after the bias so that the Iref bench
-* draws the same mismatch for both
-xdac VDD VSS d d_b rst_core_n sum vdump idacp idacn stico_dac
-
-* integrator
-xint VDD VSS sum vsum vint rst_core_n iinta stico_integrator
+* integrator with C_INT and the current DAC, placed right after the bias
+* so that the Iref bench draws the same mismatch; INT_OUT and VINT are
+* joined here
+xcore VDD VSS sum vsum vint vint rst_core_n iinta d d_b vdump idacp idacn stico_core
 
 * conveyor
 xconv VDD VSS VSET WE sum iconvp iconva stico_conveyor

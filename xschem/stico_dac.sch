@@ -245,11 +245,3 @@ C {lab_pin.sym} 4260 450 0 1 {name=l138 lab=to_dump_n}
 T {cross-coupled NAND: a gate falls only after the other has risen} 4340 360 0 0 0.2 0.2 {}
 
 T {estimated wire loads} 2540 600 0 0 0.4 0.4 {}
-C {capa.sym} 2600 760 0 0 {name=Cwire_cp value=15f m=1}
-C {lab_pin.sym} 2600 730 0 1 {name=l139 lab=cp}
-C {lab_pin.sym} 2600 790 0 1 {name=l140 lab=VSS}
-T {four source units, about 100 um of wire to the switch pair} 2690 750 0 0 0.2 0.2 {}
-C {capa.sym} 3000 760 0 0 {name=Cwire_cn value=15f m=1}
-C {lab_pin.sym} 3000 730 0 1 {name=l141 lab=cn}
-C {lab_pin.sym} 3000 790 0 1 {name=l142 lab=VSS}
-T {four sink units, about 100 um of wire to the switch pair} 3090 750 0 0 0.2 0.2 {}

@@ -11,7 +11,8 @@ C {iopin.sym} -760 -700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -760 -670 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -760 -630 0 0 {name=p3 lab=SUM}
 C {ipin.sym} -760 -600 0 0 {name=p4 lab=VSUM}
-C {opin.sym} -640 -630 0 0 {name=p5 lab=VINT}
+C {iopin.sym} -640 -630 0 0 {name=p5 lab=VINT}
+C {opin.sym} -640 -570 0 0 {name=p8 lab=INT_OUT}
 C {ipin.sym} -760 -570 0 0 {name=p6 lab=RST_N}
 C {iopin.sym} -640 -600 0 0 {name=p7 lab=IINTA}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 -300 0 0 {name=M1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -93,7 +94,7 @@ C {lab_pin.sym} 670 -300 0 1 {name=l52 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 -300 0 0 {name=M14 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 -330 0 1 {name=l53 lab=srcr}
 C {lab_pin.sym} 830 -300 0 0 {name=l54 lab=vcp}
-C {lab_pin.sym} 870 -270 0 1 {name=l55 lab=ota_out}
+C {lab_pin.sym} 870 -270 0 1 {name=l55 lab=INT_OUT}
 C {lab_pin.sym} 870 -300 0 1 {name=l56 lab=VDD}
 T {8u/1u PMOS cascodes} 900 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 -150 0 0 {name=M15 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -102,7 +103,7 @@ C {lab_pin.sym} 630 -150 0 0 {name=l58 lab=vcn}
 C {lab_pin.sym} 670 -120 0 1 {name=l59 lab=foldl}
 C {lab_pin.sym} 670 -150 0 1 {name=l60 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 -150 0 0 {name=M16 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 870 -180 0 1 {name=l61 lab=ota_out}
+C {lab_pin.sym} 870 -180 0 1 {name=l61 lab=INT_OUT}
 C {lab_pin.sym} 830 -150 0 0 {name=l62 lab=vcn}
 C {lab_pin.sym} 870 -120 0 1 {name=l63 lab=foldr}
 C {lab_pin.sym} 870 -150 0 1 {name=l64 lab=VSS}
@@ -119,13 +120,10 @@ C {lab_pin.sym} 830 0 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 870 30 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 870 0 0 1 {name=l72 lab=VSS}
 T {20 units: 1600 nA fold sinks, above the tail current so no branch starves} 900 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1000 -150 0 0 {name=R1 w=1e-6 l=10e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -180 0 1 {name=l73 lab=ota_out}
-C {lab_pin.sym} 1000 -120 0 1 {name=l74 lab=VINT}
-T {rsil, about 80 Ohm: separates ota_out from VINT.
-integrator_stb breaks the loop across it.} 960 -80 0 0 0.2 0.2 {}
+T {INT_OUT and VINT are separate pins. The level above joins them,
+and integrator_stb opens the loop between them.} 960 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 50 0 0 {name=CL model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 20 0 1 {name=l95 lab=ota_out}
+C {lab_pin.sym} 1000 20 0 1 {name=l95 lab=INT_OUT}
 C {lab_pin.sym} 1000 80 0 1 {name=l96 lab=VSS}
 T {0.5 pF load: holds the crossover near 3 MHz, well below the fold and mirror poles at 1.3 uA} 960 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1150 -150 0 0 {name=C1 model=cap_cmim w=25.76e-6 l=25.76e-6 m=1 spiceprefix=X}
