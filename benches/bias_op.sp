@@ -1,46 +1,29 @@
 Stico bias operating point
 
-* degenerated composite diodes, as the DAC references
-.subckt refload_p pin vdd vss
-xr1 vdd r1 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr2 r1 r2 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr3 r2 r3 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr4 r3 s vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xm1 m pin s vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xm2 pin pin m vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
-.ends refload_p
-
-.subckt refload_n pin vss
-xr1 s r1 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr2 r1 r2 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr3 r2 r3 vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xr4 r3 vss vss rhigh w=0.5e-6 l=10e-6 m=1 b=9
-xm1 m pin s vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-xm2 pin pin m vss sg13_lv_nmos w=8u l=1u ng=1 m=1
-.ends refload_n
-
 * supplies: the bias alone on vdd, receivers on vdd_load
 vdd vdd 0 pwl(0 0 10u {vdd})
 vdd_load vdd_load 0 pwl(0 0 10u {vdd})
 vss vss 0 0
 
-xdut vdd vss vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
+xdut vdd vss vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
 
-* sink outputs into PMOS diodes, through ammeters
+* the real receivers on vdd_load through ammeters: the core held in
+* reset, with both DAC halves steered to VDUMP, and the conveyor on its cell
+vrst rst_n 0 0
 vm_idacp l_idacp idacp 0
-xl_idacp l_idacp vdd_load vss refload_p
-vm_iconvp l_iconvp iconvp 0
-xl_iconvp l_iconvp vdd_load vss refload_p
-vm_iinta l_iinta iinta 0
-xl_iinta l_iinta vdd_load vss refload_p
-
-* source outputs into NMOS diodes
 vm_idacn idacn l_idacn 0
-xl_idacn l_idacn vss refload_n
-vm_iconvn iconvn l_iconvn 0
-xl_iconvn l_iconvn vss refload_n
+vm_iinta l_iinta iinta 0
+xcore vdd_load vss sum vsum vint vint rst_n l_iinta 0 vdd_load vdump l_idacp l_idacn stico_core
+vm_iconvp l_iconvp iconvp 0
 vm_iconva iconva l_iconva 0
-xl_iconva l_iconva vss refload_n
+vsetsrc vset_src 0 0.8
+rset vset_src vset 10k
+cset vset 0 5p
+ccell vset_src m 100p
+rsol m we 10k
+cpad we 0 2p
+xconv vdd_load vss vset we sum l_iconvp l_iconva stico_conveyor
+csum sum 0 40f
 
 * gate loads of the integrator and comparator inputs
 cvsum vsum 0 20f
@@ -52,7 +35,7 @@ cvdump vdump 0 20f
 
 .control
 set num_threads=1
-save v(vsum) v(vth) v(vdump) v(l_idacp) v(l_idacn) v(xdut.rs) v(xdut.pgc) v(xdut.ng) v(xdut.pg) v(xdut.vin) v(xdut.fa) i(vdd) i(vdd_load) i(vm_idacp) i(vm_idacn) i(vm_iconvp) i(vm_iconvn) i(vm_iconva) i(vm_iinta) v(xdut.kick)
+save v(vsum) v(vth) v(vdump) v(l_idacp) v(l_idacn) v(xdut.rs) v(xdut.pgc) v(xdut.ng) v(xdut.pg) v(xdut.vin) v(xdut.fa) i(vdd) i(vdd_load) i(vm_idacp) i(vm_idacn) i(vm_iconvp) i(vm_iconva) i(vm_iinta) v(xdut.kick)
 tran 20n 120u 0 200n uic
 echo "bias_op: transient done"
 
@@ -102,24 +85,21 @@ end
 
 * report every output current as text
 let iconvp = -1
-let iconvn = -1
 let iconva = -1
 let iinta = -1
 meas tran iconvp avg i(vm_iconvp) from=75u to=80u > /dev/null
-meas tran iconvn avg i(vm_iconvn) from=75u to=80u > /dev/null
 meas tran iconva avg i(vm_iconva) from=75u to=80u > /dev/null
 meas tran iinta avg i(vm_iinta) from=75u to=80u > /dev/null
-if iconvp < 10e-9 or iconvn < 10e-9 or iconva < 10e-9 or iinta < 10e-9
+if iconvp < 10e-9 or iconva < 10e-9 or iinta < 10e-9
   echo "bias_op: an output current measurement failed or an output is dead"
   quit 1
 end
 let na_dacp = idacp*1e9
 let na_dacn = idacn*1e9
 let na_convp = iconvp*1e9
-let na_convn = iconvn*1e9
 let na_conva = iconva*1e9
 let na_inta = iinta*1e9
-echo "bias_op: outputs in nA, IDACP $&na_dacp IDACN $&na_dacn ICONVP $&na_convp ICONVN $&na_convn ICONVA $&na_conva IINTA $&na_inta"
+echo "bias_op: outputs in nA, IDACP $&na_dacp IDACN $&na_dacn ICONVP $&na_convp ICONVA $&na_conva IINTA $&na_inta"
 echo "bias_op: start-up node kick sits at $&kick V"
 let n = length(time) - 1
 let v_idacp = v(l_idacp)[n]
@@ -132,19 +112,16 @@ let v_vin = v(xdut.vin)[n]
 let v_fa = v(xdut.fa)[n]
 echo "bias_op: node voltages, IDACP $&v_idacp IDACN $&v_idacn rs $&v_rs pgc $&v_pgc ng $&v_ng pg $&v_pg vin $&v_vin fa $&v_fa"
 let ua_sinks = -iload*1e6
-echo "bias_op: the receivers of the three sink outputs draw $&ua_sinks uA more"
+echo "bias_op: the core and the conveyor draw $&ua_sinks uA"
 
-* spread of the six units about their mean
-let mean = (idacp + idacn + iconvp + iconvn + iconva + iinta)/6
+* spread of the five units about their mean
+let mean = (idacp + idacn + iconvp + iconva + iinta)/5
 let dev_max = abs(idacp - mean)
 if abs(idacn - mean) > dev_max
   let dev_max = abs(idacn - mean)
 end
 if abs(iconvp - mean) > dev_max
   let dev_max = abs(iconvp - mean)
-end
-if abs(iconvn - mean) > dev_max
-  let dev_max = abs(iconvn - mean)
 end
 if abs(iconva - mean) > dev_max
   let dev_max = abs(iconva - mean)
@@ -153,7 +130,7 @@ if abs(iinta - mean) > dev_max
   let dev_max = abs(iinta - mean)
 end
 let spread_pct = 100*dev_max/mean
-echo "bias_op: largest unit deviation from the mean of the six is $&spread_pct %"
+echo "bias_op: largest unit deviation from the mean of the five is $&spread_pct %"
 
 * print the figures
 * iref_na is four IDACP units, the current that the DAC's source half copies

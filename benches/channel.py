@@ -81,14 +81,13 @@ IREF_DECK = """* channel DAC currents and C_INT
 
 * bias, DAC and integrator in the channel's order, so that a mismatch
 * sample draws the same devices as the channel decks
-xbias vdd vss vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
+xbias vdd vss vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
 xcore vdd vss sum_hold vsum vint_c int_out_c rst_n iinta d d_b vdump idacp idacn stico_core
 
 * supplies and receivers of the other bias outputs
 vdd vdd 0 {vdd}
 vss vss 0 0
 rconvp vdd iconvp 1meg
-rconvn iconvn 0 1meg
 rconva iconva 0 1meg
 
 * SUM held at VSUM; the ammeter reads the DAC current into it

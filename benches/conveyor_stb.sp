@@ -12,7 +12,7 @@ cset vset 0 5p
 * bias, and the DAC and integrator at SUM held in reset, so that the
 * integrator's reset switch gives SUM its DC path
 vrst rst_n 0 0
-xbias vdd vss vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
+xbias vdd vss vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
 xcore vdd vss sum vsum vint vint rst_n iinta 0 vdd vdump idacp idacn stico_core
 cvint vint 0 30f
 cvdump vdump 0 20f

@@ -6,7 +6,7 @@ vdd_dac vdd_dac 0 pwl(0 0 10u {vdd})
 vdd_logic vdd_logic 0 pwl(0 0 10u {vdd})
 vss vss 0 0
 
-xbias vdd vss vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
+xbias vdd vss vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
 
 * core on its own supply; VINT follows SUM, so C_INT carries no charge
 * when the bench steps SUM, and INT_OUT is left open
@@ -22,7 +22,6 @@ rsol m we 10k
 cpad we 0 2p
 xconv vdd vss vset we conv_sum iconvp iconva stico_conveyor
 vconvsum conv_sum vsum 0
-rconvn iconvn vss 1meg
 cvth vth 0 20f
 cvdump vdump 0 20f
 

@@ -8,7 +8,7 @@ vcmp vdd_cmp 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * bias
-xbias vdd 0 vsumb vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
+xbias vdd 0 vsumb vth vdump idacp idacn iconvp iconva iinta stico_bias
 
 * reset through a kit inverter: vrst high asserts RST_N low
 vrst rst_src 0 0

@@ -19,7 +19,7 @@ cpad we 0 2p
 * analog blocks; D_B starts high, which holds both DAC halves into SUM, so
 * their noise counts twice
 vdb d_b 0 {vdd}
-xbias vdd vss vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
+xbias vdd vss vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
 xcore vdd vss sum vsum vint vint vdd iinta vdd d_b vdump idacp idacn stico_core
 xconv vdd vss vset we sum iconvp iconva stico_conveyor
 xcmp vdd vss vint vth 0 vdd dq dqb stico_comparator

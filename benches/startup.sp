@@ -6,7 +6,7 @@ rdd vdd_src vdd 10
 cdd vdd 0 10p
 vss vss 0 0
 
-xdut vdd vss vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
+xdut vdd vss vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
 
 * the real receivers: DAC and integrator held in reset, and the conveyor on its cell
 vrst rst_n 0 0

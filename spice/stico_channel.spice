@@ -3,7 +3,7 @@
 .subckt stico_channel VDD VSS WE VSET CLK RST_N BIT
 
 * bias
-xbias VDD VSS vsum vth vdump idacp idacn iconvp iconvn iconva iinta stico_bias
+xbias VDD VSS vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
 
 * integrator with C_INT and the current DAC, placed right after the bias
 * so that the Iref bench draws the same mismatch; INT_OUT and VINT are

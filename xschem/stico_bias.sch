@@ -18,7 +18,6 @@ C {opin.sym} -600 -640 0 0 {name=p5 lab=VDUMP}
 C {iopin.sym} -600 -600 0 0 {name=p6 lab=IDACP}
 C {iopin.sym} -600 -560 0 0 {name=p7 lab=IDACN}
 C {iopin.sym} -600 -520 0 0 {name=p8 lab=ICONVP}
-C {iopin.sym} -600 -480 0 0 {name=p9 lab=ICONVN}
 C {iopin.sym} -600 -440 0 0 {name=p10 lab=ICONVA}
 C {iopin.sym} -600 -400 0 0 {name=p11 lab=IINTA}
 
@@ -192,22 +191,6 @@ C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=pg}
 C {lab_pin.sym} 20 1230 0 1 {name=l99 lab=IDACN}
 C {lab_pin.sym} 20 1200 0 1 {name=l100 lab=VDD}
 T {self-cascode} 110 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 720 960 0 0 {name=RPO2 w=0.5e-6 l=50e-6 model=rhigh body=VSS spiceprefix=X b=14 m=1}
-C {lab_pin.sym} 720 930 0 1 {name=l101 lab=VDD}
-C {lab_pin.sym} 720 990 0 1 {name=l102 lab=spo2}
-T {as RPO1} 810 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1100 0 0 {name=MPO2 l=40u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1070 0 1 {name=l103 lab=spo2}
-C {lab_pin.sym} 680 1100 0 0 {name=l104 lab=pg}
-C {lab_pin.sym} 720 1130 0 1 {name=l105 lab=cpo2}
-C {lab_pin.sym} 720 1100 0 1 {name=l106 lab=VDD}
-T {unit} 810 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1200 0 0 {name=MPO2C l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1170 0 1 {name=l107 lab=cpo2}
-C {lab_pin.sym} 680 1200 0 0 {name=l108 lab=pg}
-C {lab_pin.sym} 720 1230 0 1 {name=l109 lab=ICONVN}
-C {lab_pin.sym} 720 1200 0 1 {name=l110 lab=VDD}
-T {self-cascode} 810 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1420 960 0 0 {name=RPO3 w=0.5e-6 l=50e-6 model=rhigh body=VSS spiceprefix=X b=14 m=1}
 C {lab_pin.sym} 1420 930 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 1420 990 0 1 {name=l112 lab=spo3}
