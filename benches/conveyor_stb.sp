@@ -129,6 +129,27 @@ foreach current 0 250e-9 -250e-9
   meas ac dc_loop find loop_db at=10 > /dev/null
   echo "conveyor_stb at $current A: loop gain $&dc_loop dB at 10 Hz, OTA gain $&ota_dc dB, GBW $&gbw MHz"
 
+  * OTA transconductance from both runs: at the OTA output the current
+  * into the probe is gm vin - yo vout in each run, which gives gm and yo
+  * apart; the lag of gm alone comes from the OTA's non-dominant poles
+  let vin1 = {$voltage_run}.v(we) - {$voltage_run}.v(vset)
+  let vo1 = {$voltage_run}.v(xdut.ota_out)
+  let vin2 = v(we) - v(vset)
+  let vo2 = v(xdut.ota_out)
+  let gm_ota = (vo1 * i2 - i1 * vo2) / (vin2 * vo1 - vin1 * vo2)
+  let gm_phase = 180 / pi * cph(gm_ota)
+  let gm_lag = abs(gm_phase - gm_phase[0])
+  let p2 = -1
+  meas ac p2 when gm_lag=45 rise=1 > /dev/null
+  if p2 < 0
+    echo "conveyor_stb at $current A: the OTA transconductance lags less than 45 deg up to 1 GHz"
+    let p2 = 1e9
+  end
+  let pole_ratio = p2 / ugf
+  let ota_p2_mhz = p2 / 1e6
+  echo "conveyor_stb at $current A: OTA non-dominant pole near $&ota_p2_mhz MHz"
+  echo "pole_ratio = $&pole_ratio"
+
   let pm_deg = pm
   let ugf_khz = ugf / 1e3
   echo "pm_deg = $&pm_deg"

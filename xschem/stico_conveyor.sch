@@ -69,7 +69,8 @@ C {lab_pin.sym} 1020 -630 0 1 {name=l23 lab=WE}
 C {lab_pin.sym} 980 -600 0 0 {name=l24 lab=gate}
 C {lab_pin.sym} 1020 -570 0 1 {name=l25 lab=SUM}
 C {lab_pin.sym} 1020 -600 0 1 {name=l26 lab=WE}
-T {8u/0.13u in its own well: Vsg 0.45 V at 650 nA (ss, -20 C)} 900 -540 0 0 0.2 0.2 {}
+T {8u/0.13u in its own well: at 710 nA (ss, -20 C, 1.08 V) the gate sits
+0.35 V above VSS and Vsd clears Vdsat by 0.30 V} 900 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MNCR l=8u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l27 lab=nref_g}
 C {lab_pin.sym} -20 -300 0 0 {name=l28 lab=nref_g}
