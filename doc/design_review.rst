@@ -212,8 +212,9 @@ Review of the revised plan
      - On a flat extracted core the integrator loop has no device that the
        Tian probe can open.
      - serious
-     - ``stico_core`` will bring INT_OUT and VINT out on separate pins.
-     - Not built yet (pending ``layout``).
+     - ``stico_core`` brings INT_OUT and VINT out on separate pins, and
+       the channel joins them.
+     - ``integrator_stb`` puts its Tian probe between the two pins.
    * - 17
      - The small-signal benches accept a railed integrator.
      - moderate
@@ -242,6 +243,9 @@ Review of the revised plan
      - moderate
      - The pass device holds 748 nA at VSET = 0.75 V there with its gate
        0.12 V above the OTA floor.
-     - ``conveyor_stb`` at that crossing (``make crossings``). The OTA's
-       non-dominant poles are not measured apart from the loop.
+     - ``conveyor_stb`` at that crossing (``make crossings``). It also
+       separates the OTA's transconductance from its output admittance
+       and prints ``pole_ratio``, the frequency where that transconductance
+       lags 45 deg over the loop's crossover, which the project's row
+       ``ota_pole_ratio`` holds at 8 or more.
 

@@ -147,6 +147,13 @@ tau_D from kit delay cells
    sets the delay, and one delay cell squares the slow edge. tau_D is then
    31 to 86 ns over the corners.
 
+Noise operating point with INT_OUT and VINT joined
+   Once the rsil link between the integrator's output and VINT was gone,
+   the noise bench's second operating point (100 MOhm across C_INT) ran
+   to NaN through gmin and source stepping. A 1 TOhm shunt on every node
+   (``rshunt``), now part of the one solver setting in
+   ``signoff/stico.toml``, gives the same 36.3 pA at tt as before.
+
 Channel simulation
 ------------------
 
