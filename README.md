@@ -45,11 +45,12 @@ estimated wire loads on WE, SUM, VINT, CLK and D.
 
 | cell | contents |
 |---|---|
-| stico_bias | weak-inversion beta multiplier on rsil with start-up, 80 nA output units on rhigh degeneration under self-cascodes, VSUM, VTH = VDD/2, VDUMP follower; ICONVN is spare since the conveyor takes I_B' from a replica |
+| stico_bias | weak-inversion beta multiplier on rsil with start-up, 80 nA output units on rhigh degeneration under self-cascodes, VSUM, VTH = VDD/2, VDUMP follower |
 | stico_conveyor | wide-swing folded-cascode OTA with NMOS inputs, PMOS pass device in its own well, I_B of 400 nA, and I_B' fed by a 1:1 replica of I_B |
-| stico_integrator | PMOS-input folded cascode with a 1.28 uA tail, C_INT of four 1 pF cap_cmim units, reset switch |
+| stico_core | the integrator and the DAC below, drawn as one layout cell; INT_OUT and VINT are separate pins, joined in the channel |
+| stico_integrator (in stico_core) | PMOS-input folded cascode with a 1.28 uA tail, C_INT of four 1 pF cap_cmim units, reset switch |
+| stico_dac (in stico_core) | PMOS source and NMOS sink of Iref, each four self-cascoded units over rhigh beside an identical reference unit, steered by kit gates |
 | stico_comparator | StrongARM, NOR SR latch, RC delay of tau_D, kit flip-flop |
-| stico_dac | PMOS source and NMOS sink of Iref, each four self-cascoded units over rhigh beside an identical reference unit, steered by kit gates |
 
 ## Results
 
