@@ -8,7 +8,7 @@ NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all deps netlists test channel-tt crossings signoff clean
+.PHONY: all deps netlists layout test channel-tt crossings signoff clean
 
 all: netlists
 
@@ -19,6 +19,13 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../$(NETLIST_DIR) $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+layout: build/layout/stico_core.gds
+
+# draw the core with the kit's PCells
+build/layout/stico_core.gds: layout/stico_core.py
+	@mkdir -p build/layout
+	$${PYTHON_EXE:-python3} layout/stico_core.py $@
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
