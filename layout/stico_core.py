@@ -16,9 +16,13 @@ STDCELL_GDS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Via1": (19, 0),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Via2": (29, 0),
+    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
 }
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 CUT = 0.16
 CUT_PITCH = 0.36
@@ -46,6 +50,11 @@ class Sheet:
     def vwire(self, layer, x, y1, y2, width):
         self.rect(layer, x - width / 2, y1, x + width / 2, y2)
 
+    def wire(self, layer, x1, y1, x2, y2, width):
+        # run past both end points by half the width, as a square-ended path
+        half = width / 2
+        self.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
     def cuts(self, x1, y1, x2, y2):
         # fill a box with contacts, centred, on the contact pitch
         columns = max(1, int((x2 - x1 - CUT) / CUT_PITCH + 1e-6) + 1)
@@ -70,19 +79,50 @@ class Sheet:
         self.via("Via1", x, y)
         self.via("Via2", x, y)
 
+    def via_stack(self, x, y, bottom, top, columns=1, rows=1):
+        params = dict(b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows)
+        if top == "TopMetal1":
+            params.update(vt1_columns=columns, vt1_rows=rows)
+        self.pcell("via_stack", x, y, **params)
+
+        # pad the inner metals so that a lone landing meets minimum area
+        half_x = max(0.2, 0.21 * columns)
+        half_y = max(0.2, 0.21 * rows)
+        for name in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
+            self.rect(name, x - half_x, y - half_y, x + half_x, y + half_y)
+
     def label(self, metal, x1, y1, x2, y2, text):
         self.rect(metal, x1, y1, x2, y2)
         self.rect(metal + ".pin", x1, y1, x2, y2)
-        self.cell.shapes(self.layer(metal + ".text")).insert(pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
+        text = pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2)
+        self.cell.shapes(self.layer(metal + ".pin")).insert(text)
 
     def pcell(self, name, x, y, turn=pya.DTrans.R0, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.pcells:
             self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
         self.cell.insert(pya.DCellInstArray(self.pcells[key].cell_index(), pya.DTrans(turn, x, y)))
+        return self.pcells[key]
 
     def place(self, child, x, y):
         self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(x, y)))
+
+    def boxes(self, child, layer, x, y):
+        # list the merged shapes of a placed child, left to right, in this cell
+        region = pya.Region(child.begin_shapes_rec(self.layer(layer))).merged()
+        shift = pya.DVector(x, y)
+        boxes = [polygon.bbox().to_dtype(self.layout.dbu).moved(shift) for polygon in region.each()]
+        return sorted(boxes, key=lambda box: box.left)
+
+    def pins(self, child, x, y):
+        # map a placed child's port labels to their centres in this cell
+        centres = {}
+        for metal in ("Metal2", "Metal3"):
+            for shape in child.shapes(self.layer(metal + ".pin")).each():
+                if shape.is_text():
+                    text = shape.dtext
+                    centres[text.string] = (text.x + x, text.y + y)
+        return centres
 
     def tap_bar(self, x1, y1, x2, y2, well_tap=False):
         self.rect("Activ", x1, y1, x2, y2)
@@ -98,6 +138,74 @@ class Sheet:
         self.tap_bar(x2 - width, y1 + width, x2, y2 - width, well_tap)
 
 
+class Transistor:
+    """A kit MOS PCell with its source/drain strips and gate fingers in cell coordinates."""
+
+    def __init__(self, sheet, kind, x, y, w, l, ng=1):
+        self.sheet = sheet
+        pcell = sheet.pcell(kind, x, y, w=f"{w}u", l=f"{l}u", ng=ng)
+        self.strips = sheet.boxes(pcell, "Metal1", x, y)
+        self.gates = sheet.boxes(pcell, "GatPoly", x, y)
+        self.bottom = min(b.bottom for b in self.strips)
+        self.top = max(b.top for b in self.strips)
+        self.gate_y = None
+
+    def x(self, index):
+        return self.strips[index].center().x
+
+    def left(self):
+        return self.gates[0].left
+
+    def right(self):
+        return self.gates[-1].right
+
+    def connect_gates(self, side):
+        # draw a poly bar past the gate ends, one contact per finger and Metal1 over it
+        if side == "top":
+            y1 = max(g.top for g in self.gates)
+            y2 = y1 + 0.36
+        else:
+            y2 = min(g.bottom for g in self.gates)
+            y1 = y2 - 0.36
+        self.gate_y = (y1 + y2) / 2
+        self.sheet.rect("GatPoly", self.left(), y1, self.right(), y2)
+        for gate in self.gates:
+            cx = gate.center().x
+            self.sheet.rect("Cont", cx - 0.08, self.gate_y - 0.08, cx + 0.08, self.gate_y + 0.08)
+        self.sheet.rect("Metal1", self.left(), self.gate_y - 0.13, self.right(), self.gate_y + 0.13)
+        return self.gate_y
+
+    def extend(self, indices, y):
+        for index in indices:
+            strip = self.strips[index]
+            self.sheet.rect("Metal1", strip.left, min(y, strip.bottom), strip.right, max(y, strip.top))
+
+    def strap(self, indices, side, distance=0.4):
+        # join strips with a Metal1 bar on the side away from the gates
+        if side == "top":
+            y = self.top + distance + 0.15
+        else:
+            y = self.bottom - distance - 0.15
+        self.extend(indices, y)
+        x1 = min(self.strips[i].left for i in indices)
+        x2 = max(self.strips[i].right for i in indices)
+        self.sheet.rect("Metal1", min(x1, self.x(indices[0]) - 0.15), y - 0.15,
+                        max(x2, self.x(indices[-1]) + 0.15), y + 0.15)
+        return y
+
+    def tie_to_gate(self, index):
+        # tie the strip to the gate bar on Metal1 for a diode
+        strip = self.strips[index]
+        self.extend([index], self.gate_y)
+        x1 = min(strip.left, self.left())
+        x2 = max(strip.right, self.right())
+        self.sheet.rect("Metal1", x1, self.gate_y - 0.13, x2, self.gate_y + 0.13)
+
+    def via_strips(self, indices, y):
+        for index in indices:
+            self.sheet.via_stack(self.x(index), y, "Metal1", "Metal2")
+
+
 def load_stdcells(layout, names):
     library = pya.Layout()
     library.read(STDCELL_GDS)
@@ -110,10 +218,10 @@ def load_stdcells(layout, names):
 
 
 # set the DAC floorplan (um)
-WIDTH = 164.0
+DAC_WIDTH = 164.0
 PITCH = 21.0
 COLUMN0 = 5.5
-RAIL = 2.5
+DAC_RAIL = 2.5
 RES_N_Y = 30.5          # mirrored N rhigh, contacts on top
 MNR_Y = 35.0
 MNRC_Y = 69.0
@@ -123,9 +231,10 @@ CP_Y = 88.3
 MPRC_Y = 90.5
 MPR_Y = 100.0
 RES_P_Y = 113.3         # P rhigh, contacts at the bottom
-HEIGHT = 146.5
+DAC_HEIGHT = 146.5
 SWITCH_X = (151.0, 154.0)   # dump, sum
 SUM_X = 157.0
+DAC_SUM_Y = 83.0
 DUMP_X = 158.0
 STUB = 2.5
 
@@ -134,7 +243,7 @@ def column_x(index):
     return COLUMN0 + index * PITCH
 
 
-def draw_dac(layout):
+def draw_dac(layout, stdcells):
     dac = Sheet(layout, "stico_dac")
 
     # order columns: dummy, O1, O2, reference, O3, O4, dummy
@@ -145,14 +254,14 @@ def draw_dac(layout):
 
     # draw supply rails and spines
     for metal in ("Metal1", "Metal2"):
-        dac.rect(metal, 0, 0, WIDTH, RAIL)
-        dac.rect(metal, 0, HEIGHT - RAIL, WIDTH, HEIGHT)
-    for i in range(int(WIDTH) - 1):
+        dac.rect(metal, 0, 0, DAC_WIDTH, DAC_RAIL)
+        dac.rect(metal, 0, DAC_HEIGHT - DAC_RAIL, DAC_WIDTH, DAC_HEIGHT)
+    for i in range(int(DAC_WIDTH) - 1):
         x = 0.75 + i
         dac.via("Via1", x, 1.25, below=None, above=None)
-        dac.via("Via1", x, HEIGHT - 1.25, below=None, above=None)
+        dac.via("Via1", x, DAC_HEIGHT - 1.25, below=None, above=None)
     dac.rect("Metal2", 0.5, 0, 2.5, 142.7)
-    dac.rect("Metal2", 161.0, 95.0, 163.0, HEIGHT)
+    dac.rect("Metal2", 161.0, 95.0, 163.0, DAC_HEIGHT)
 
     # ring the N resistors and the NMOS with one shared side
     dac.tap_bar(3.0, 0.75, 160.0, 1.75)
@@ -294,19 +403,19 @@ def draw_dac(layout):
     dac.hwire("Metal3", column_x(1) + 4.53 - 0.2, SWITCH_X[1] + 0.35, CN_Y, 0.4)
 
     # place switch drivers at the far end from SUM
-    draw_drivers(dac)
+    draw_drivers(dac, stdcells)
 
     # bring ports out on stubs
     idacp_x = column_x(3) + 19.85
     dac.stack(idacp_x, MPRC_Y - 0.47)
-    dac.vwire("Metal3", idacp_x, MPRC_Y - 0.47, HEIGHT + STUB, 1.0)
-    dac.label("Metal3", idacp_x - 0.5, HEIGHT, idacp_x + 0.5, HEIGHT + STUB, "IDACP")
+    dac.vwire("Metal3", idacp_x, MPRC_Y - 0.47, DAC_HEIGHT + STUB, 1.0)
+    dac.label("Metal3", idacp_x - 0.5, DAC_HEIGHT, idacp_x + 0.5, DAC_HEIGHT + STUB, "IDACP")
     idacn_x = column_x(3) + 16.5
     dac.stack(idacn_x, MNRC_Y + 8.47)
     dac.vwire("Metal3", idacn_x, -STUB, MNRC_Y + 8.47, 1.0)
     dac.label("Metal3", idacn_x - 0.5, -STUB, idacn_x + 0.5, 0, "IDACN")
-    dac.label("Metal2", 0, 0, WIDTH, RAIL, "VSS")
-    dac.label("Metal2", 0, HEIGHT - RAIL, WIDTH, HEIGHT, "VDD")
+    dac.label("Metal2", 0, 0, DAC_WIDTH, DAC_RAIL, "VSS")
+    dac.label("Metal2", 0, DAC_HEIGHT - DAC_RAIL, DAC_WIDTH, DAC_HEIGHT, "VDD")
     return dac.cell
 
 
@@ -354,8 +463,8 @@ def draw_switches(dac):
     dac.hwire("Metal2", x, DUMP_X + 0.15, 72.4, 0.3)
     dac.vwire("Metal2", DUMP_X, 72.25, 92.65, 0.3)
     dac.via("Via2", DUMP_X, 92.5)
-    dac.vwire("Metal3", DUMP_X, 92.5, HEIGHT + STUB, 1.0)
-    dac.label("Metal3", DUMP_X - 0.5, HEIGHT, DUMP_X + 0.5, HEIGHT + STUB, "VDUMP")
+    dac.vwire("Metal3", DUMP_X, 92.5, DAC_HEIGHT + STUB, 1.0)
+    dac.label("Metal3", DUMP_X - 0.5, DAC_HEIGHT, DUMP_X + 0.5, DAC_HEIGHT + STUB, "VDUMP")
 
     # join SUM drains on Metal3, out through the right edge
     x = SWITCH_X[1] + 0.66
@@ -366,8 +475,8 @@ def draw_switches(dac):
     dac.stack(x, 71.4)
     dac.hwire("Metal3", x, SUM_X + 0.2, 71.4, 0.4)
     dac.vwire("Metal3", SUM_X, 71.2, 93.7, 0.4)
-    dac.hwire("Metal3", SUM_X - 0.2, WIDTH, 83.0, 1.0)
-    dac.label("Metal3", WIDTH - 1.0, 82.5, WIDTH, 83.5, "SUM")
+    dac.hwire("Metal3", SUM_X - 0.2, DAC_WIDTH, DAC_SUM_Y, 1.0)
+    dac.label("Metal3", DAC_WIDTH - 1.0, DAC_SUM_Y - 0.5, DAC_WIDTH, DAC_SUM_Y + 0.5, "SUM")
 
 
 # set Metal3 tracks of the driver nets between the arrays
@@ -400,15 +509,14 @@ DRIVERS = [
 ]
 
 
-def draw_drivers(dac):
-    cells = load_stdcells(dac.layout, sorted(WIDTHS))
+def draw_drivers(dac, stdcells):
     reach = {}
 
     # place the row and drop each pin to its net's track
     # Cells stand 0.5 um apart so that neighbouring pin drops keep Metal2 spacing.
     x = 6.0
     for kind, nets in DRIVERS:
-        dac.place(cells[kind], x, ROW_Y)
+        dac.place(stdcells[kind], x, ROW_Y)
         for pin, net in nets.items():
             px, py = PINS[kind][pin]
             px += x
@@ -441,21 +549,372 @@ def draw_drivers(dac):
         dac.hwire("Metal3", low - 0.15, high + 0.15, TRACKS[net], 0.3)
 
 
-def draw_core(layout, dac):
-    # place the DAC on the left
-    core = layout.create_cell("stico_core")
-    core.insert(pya.DCellInstArray(dac.cell_index(), pya.DTrans(0, 0)))
-    return core
+# set the integrator floorplan (um)
+INTEGRATOR_WIDTH = 182.0
+INTEGRATOR_HEIGHT = 64.5
+VSS_RAIL = (1.5, 4.0)
+VDD_RAIL = (62.0, 64.5)
+AXIS = 130.0
+INTEGRATOR_SUM_Y = 6.6 + 25.76 + 1.2   # centre of the gap between the C_INT rows
+
+
+def draw_integrator(layout, stdcells):
+    sheet = Sheet(layout, "stico_integrator")
+    c = AXIS
+
+    # draw the supply rails over their substrate and well taps
+    for name in ("Metal1", "Metal2"):
+        sheet.rect(name, 0, VSS_RAIL[0], INTEGRATOR_WIDTH, VSS_RAIL[1])
+        sheet.rect(name, 0, VDD_RAIL[0], INTEGRATOR_WIDTH, VDD_RAIL[1])
+    sheet.pcell("ptap1", 0.5, 2.36, w=f"{INTEGRATOR_WIDTH - 1}u", l="0.78u")
+    sheet.pcell("ntap1", 0.5, 62.75, w=f"{INTEGRATOR_WIDTH - 1}u", l="1u")
+    x = 4.0
+    while x < INTEGRATOR_WIDTH - 2:
+        sheet.via_stack(x, sum(VSS_RAIL) / 2, "Metal1", "Metal2", 4, 4)
+        sheet.via_stack(x, sum(VDD_RAIL) / 2, "Metal1", "Metal2", 4, 4)
+        x += 8.0
+
+    # place C_INT as a 2x2 array, XC1 and XC2 on one diagonal, XC3 and XC4 on the other
+    pitch = 25.76 + 2.4
+    for i, j in [(0, 0), (1, 1), (1, 0), (0, 1)]:
+        sheet.pcell("cmim", 7.6 + i * pitch, 6.6 + j * pitch, w="25.76u", l="25.76u")
+    sheet.rect("Metal5", 7.0, 6.0, 7.6 + pitch + 26.36, 6.6 + pitch + 26.36)
+    # Cover the whole array with one TopMetal1 sheet. A cross of bars in the gaps
+    # leaves TopMetal1 edges facing the MIM corners closer than MIM.e allows.
+    sheet.rect("TopMetal1", 6.9, 5.9, 7.6 + pitch + 26.46, 6.6 + pitch + 26.46)
+    sum_y = INTEGRATOR_SUM_Y
+
+    # take SUM out of the gap centre to the left edge on Metal3
+    sheet.via_stack(3.5, sum_y, "Metal5", "TopMetal1", 2, 2)
+    sheet.via_stack(3.5, sum_y, "Metal3", "Metal5", 2, 2)
+    sheet.rect("TopMetal1", 2.45, sum_y - 1.0, 8.5, sum_y + 1.0)
+    sheet.wire("Metal3", 0.5, sum_y, 78.0, sum_y, 1.0)
+    sheet.label("Metal3", 0.0, sum_y - 0.5, 1.0, sum_y + 0.5, "SUM")
+
+    # take VINT off the bottom plates on the right
+    sheet.rect("Metal5", 61.0, 9.2, 65.0, 10.8)
+    sheet.via_stack(64.0, 10.0, "Metal3", "Metal5", 2, 2)
+
+    # place the reset inverters on the VSS rail and feed their VDD
+    inverter = stdcells["sg13g2_inv_1"]
+    sheet.place(inverter, 66.0, 4.0)
+    sheet.place(inverter, 67.44, 4.0)
+    sheet.rect("Metal1", 67.0, 5.52, 67.8, 5.85)
+    sheet.rect("Metal1", 64.7, 7.56, 66.2, 8.0)
+    sheet.via_stack(65.0, 7.78, "Metal1", "Metal2")
+    sheet.wire("Metal2", 65.0, 7.78, 65.0, 63.0, 0.5)
+
+    # place the reset switch beside C_INT, its PMOS in the inverter well
+    sheet.rect("NWell", 68.8, 5.75, 74.6, 8.17)
+    m20 = Transistor(sheet, "pmos", 72.0, 6.5, 0.5, 0.5)
+    m20.connect_gates("bottom")
+    m19 = Transistor(sheet, "nmos", 72.0, 9.5, 0.5, 0.5)
+    m19.connect_gates("top")
+    for index in (0, 1):
+        sheet.rect("Metal1", m20.strips[index].left, m20.top, m20.strips[index].right, m19.bottom)
+    sheet.wire("Metal1", 64.0, 8.6, m20.x(0), 8.6, 0.3)
+    sheet.via_stack(64.0, 8.6, "Metal1", "Metal3")
+    sheet.wire("Metal1", m20.x(1), 9.0, 78.0, 9.0, 0.3)
+    sheet.via_stack(78.0, 9.0, "Metal1", "Metal3")
+    sheet.wire("Metal3", 78.0, 9.0, 78.0, sum_y, 0.5)
+
+    # drive the switch gates with rst and rst_b
+    sheet.via_stack(66.97, 7.0, "Metal1", "Metal2")
+    sheet.wire("Metal2", 66.97, 7.0, 66.97, m19.gate_y, 0.4)
+    sheet.wire("Metal2", 66.97, m19.gate_y, m19.x(0) + 0.44, m19.gate_y, 0.4)
+    sheet.via_stack(m19.x(0) + 0.44, m19.gate_y, "Metal1", "Metal2")
+    sheet.via_stack(68.41, m20.gate_y, "Metal1", "Metal2")
+    sheet.wire("Metal2", 68.41, m20.gate_y, m20.x(0) + 0.44, m20.gate_y, 0.4)
+    sheet.via_stack(m20.x(0) + 0.44, m20.gate_y, "Metal1", "Metal2")
+
+    # bring RST_N and VINT down to their pins
+    sheet.via_stack(66.47, 5.685, "Metal1", "Metal3")
+    sheet.wire("Metal3", 66.47, 0.5, 66.47, 5.685, 1.0)
+    sheet.label("Metal3", 65.97, 0.0, 66.97, 1.0, "RST_N")
+    sheet.wire("Metal3", 64.0, 0.5, 64.0, 10.0, 1.0)
+    sheet.label("Metal3", 63.5, 0.0, 64.5, 1.0, "VINT")
+
+    # place the fold sinks with their sources in the VSS rail
+    m17 = Transistor(sheet, "nmos", c - 1 - 47.9, 5.6, 20, 2, 20)  # 20 unit sinks, 1600 nA
+    m18 = Transistor(sheet, "nmos", c + 1, 5.6, 20, 2, 20)
+    for device in (m17, m18):
+        device.connect_gates("top")
+        device.extend(range(0, 21, 2), VSS_RAIL[1] - 0.1)
+        device.via_strips(range(1, 21, 2), 6.1)
+    sheet.wire("Metal1", m17.right(), m17.gate_y, m18.left(), m18.gate_y, 0.26)
+    sheet.wire("Metal2", m17.x(1), 6.1, c - 1.7, 6.1, 0.4)
+    sheet.wire("Metal2", c + 1.7, 6.1, m18.x(19), 6.1, 0.4)
+
+    # place the NMOS cascodes above the sinks
+    m15 = Transistor(sheet, "nmos", c - 1 - 9.82, 9.2, 16, 2, 4)  # 16u/2u for gain at the fast corner
+    m16 = Transistor(sheet, "nmos", c + 1, 9.2, 16, 2, 4)
+    for device in (m15, m16):
+        device.connect_gates("top")
+        fold_y = device.strap([0, 2, 4], "bottom")
+        device.via_strips([1, 3], 11.2)
+    sheet.wire("Metal1", c - 13.6, m15.gate_y, m16.right(), m16.gate_y, 0.26)
+    sheet.wire("Metal2", c - 2.3, 11.2, m15.x(3), 11.2, 0.4)
+    sheet.wire("Metal2", m15.x(1), 11.2, m15.x(3), 11.2, 0.4)
+    sheet.wire("Metal2", m16.x(1), 11.2, c + 17.0, 11.2, 0.4)
+    sheet.wire("Metal2", c + 1.7, 11.2, m16.x(1), 11.2, 0.4)
+    for side in (-1, 1):
+        sheet.via_stack(c + 2 * side, fold_y, "Metal1", "Metal2")
+        sheet.wire("Metal2", c + 2 * side, fold_y, c + 2 * side, 6.1, 0.4)
+
+    # place the bias NMOS and tie their sources down to VSS
+    m7 = Transistor(sheet, "nmos", c - 28.0, 11.5, 1, 2)
+    m3 = Transistor(sheet, "nmos", c - 19.0, 11.5, 1, 2)
+    m5 = Transistor(sheet, "nmos", c - 23.5, 9.2, 0.25, 10)  # weak diode for the sink headroom
+    for device in (m7, m3, m5):
+        device.connect_gates("top")
+        source_y = device.bottom - 0.55
+        device.extend([0], source_y)
+        sheet.via_stack(device.x(0), source_y, "Metal1", "Metal3")
+        sheet.wire("Metal3", device.x(0), source_y, device.x(0), sum(VSS_RAIL) / 2, 0.5)
+        sheet.via_stack(device.x(0), sum(VSS_RAIL) / 2, "Metal2", "Metal3")
+    m3.tie_to_gate(1)
+    m5.tie_to_gate(1)
+    sheet.wire("Metal1", m7.right(), m7.gate_y, m3.left(), m3.gate_y, 0.26)
+
+    # place the input pair as ABBA halves in a well at the tail
+    sheet.rect("NWell", c - 8.3, 16.8, c + 8.3, 24.6)
+    quad = [Transistor(sheet, "pmos", c + offset, 18.5, 4, 1) for offset in (-5.16, -2.28, 0.60, 3.48)]  # 8u/1u each
+    a1, b1, b2, a2 = quad
+    for device in (a1, a2):
+        device.connect_gates("top")
+    for device in (b1, b2):
+        device.connect_gates("bottom")
+    sheet.wire("Metal1", c - 9.5, a1.gate_y, a2.right(), a1.gate_y, 0.26)
+    sheet.wire("Metal1", c - 6.2, b1.gate_y, b2.right(), b1.gate_y, 0.26)
+    tail_y, foldl_y, foldr_y = 19.3, 20.5, 21.7
+    for device, source, drain in ((a1, 0, 1), (b1, 0, 1), (b2, 1, 0), (a2, 1, 0)):
+        device.via_strips([source], tail_y)
+        device.via_strips([drain], foldl_y if device in (a1, a2) else foldr_y)
+    sheet.pcell("ntap1", c + 6.0, 18.5, w="1u", l="4u")
+    sheet.via_stack(c + 6.5, tail_y, "Metal1", "Metal2")
+    sheet.wire("Metal2", a1.x(0), tail_y, c + 13.0, tail_y, 0.4)
+    sheet.wire("Metal2", c - 7.0, foldl_y, a2.x(0), foldl_y, 0.4)
+    sheet.wire("Metal2", b1.x(1), foldr_y, c + 7.0, foldr_y, 0.4)
+
+    # connect VSUM and SUM to the pair gates
+    sheet.via_stack(c - 9.5, a1.gate_y, "Metal1", "Metal3")
+    sheet.wire("Metal3", c - 9.5, 0.5, c - 9.5, a1.gate_y, 0.5)
+    sheet.wire("Metal3", c - 9.5, 0.5, c - 9.5, 5.0, 1.0)
+    sheet.label("Metal3", c - 10.0, 0.0, c - 9.0, 1.0, "VSUM")
+    sheet.via_stack(c - 6.2, b1.gate_y, "Metal1", "Metal2")
+    sheet.via_stack(78.0, b1.gate_y, "Metal2", "Metal3")
+    sheet.wire("Metal2", 78.0, b1.gate_y, c - 6.2, b1.gate_y, 0.4)
+
+    # join the fold nodes to the pair drains
+    sheet.via_stack(c - 7.0, 6.1, "Metal2", "Metal3")
+    sheet.via_stack(c - 7.0, foldl_y, "Metal2", "Metal3")
+    sheet.wire("Metal3", c - 7.0, 6.1, c - 7.0, foldl_y, 0.5)
+    sheet.via_stack(c + 7.0, 6.1, "Metal2", "Metal3")
+    sheet.via_stack(c + 7.0, foldr_y, "Metal2", "Metal3")
+    sheet.wire("Metal3", c + 7.0, 6.1, c + 7.0, foldr_y, 0.5)
+
+    # draw the well of the PMOS under the VDD rail
+    sheet.rect("NWell", c - 35.5, 48.5, c + 12.0, 64.0)
+
+    # place the PMOS cascodes
+    m13 = Transistor(sheet, "pmos", c - 4.06, 50.0, 8, 1, 2)
+    m14 = Transistor(sheet, "pmos", c + 1, 50.0, 8, 1, 2)
+    for device in (m13, m14):
+        device.connect_gates("bottom")
+        cascode_y = device.strap([0, 2], "top")
+        device.via_strips([1], 52.0)
+    sheet.wire("Metal1", m13.left(), m13.gate_y, m14.right(), m14.gate_y, 0.26)
+    sheet.wire("Metal2", c - 2.3, 52.0, m13.x(1), 52.0, 0.4)
+    sheet.wire("Metal2", m14.x(1), 52.0, c + 1.7, 52.0, 0.4)
+
+    # place the wide-swing mirror under the VDD rail
+    m11 = Transistor(sheet, "pmos", c - 10.82, 58.0, 8, 2, 4)
+    m12 = Transistor(sheet, "pmos", c + 1, 58.0, 8, 2, 4)
+    for device in (m11, m12):
+        device.connect_gates("bottom")
+        device.extend([0, 2, 4], VDD_RAIL[0] + 0.1)
+        device.via_strips([1, 3], 59.0)
+    sheet.wire("Metal1", m11.left(), m11.gate_y, m12.right(), m12.gate_y, 0.26)
+    sheet.wire("Metal2", m11.x(1), 59.0, c - 3.3, 59.0, 0.4)
+    sheet.wire("Metal2", c + 3.3, 59.0, m12.x(3), 59.0, 0.4)
+
+    # route srcl, srcr, mirror and INT_OUT between the rows
+    for side in (-1, 1):
+        sheet.via_stack(c + 3.5 * side, cascode_y, "Metal1", "Metal3")
+        sheet.via_stack(c + 3.5 * side, 59.0, "Metal2", "Metal3")
+        sheet.wire("Metal3", c + 3.5 * side, cascode_y, c + 3.5 * side, 59.0, 0.5)
+    sheet.via_stack(c - 2.0, 11.2, "Metal2", "Metal3")
+    sheet.via_stack(c - 2.0, 52.0, "Metal2", "Metal3")
+    sheet.via_stack(c - 2.0, m11.gate_y, "Metal1", "Metal3")
+    sheet.wire("Metal3", c - 2.0, 11.2, c - 2.0, m11.gate_y, 0.5)
+    sheet.via_stack(c + 2.0, 11.2, "Metal2", "Metal3")
+    sheet.via_stack(c + 2.0, 52.0, "Metal2", "Metal3")
+    sheet.wire("Metal3", c + 2.0, 11.2, c + 2.0, 52.0, 0.5)
+
+    # place the tail source above the pair, in a column of the VDD well
+    sheet.rect("NWell", c - 20.5, 26.5, c + 20.5, 48.6)
+    m8 = Transistor(sheet, "pmos", c - 19.19, 28.5, 16, 2, 16)  # 16 units, 1280 nA
+    m8.connect_gates("bottom")
+    tail_source_y = m8.strap(range(0, 17, 2), "top")
+    sheet.pcell("ntap1", c - 19.19, 31.0, w="38.38u", l="1u")
+    sheet.rect("Metal1", m8.x(0) - 0.15, tail_source_y - 0.15, m8.x(16) + 0.15, 31.5)
+    m8.via_strips(range(1, 17, 2), 29.0)
+    sheet.wire("Metal2", m8.x(1), 29.0, m8.x(15), 29.0, 0.4)
+    sheet.via_stack(c + 13.0, tail_y, "Metal2", "Metal3")
+    sheet.via_stack(c + 13.0, 29.0, "Metal2", "Metal3")
+    sheet.wire("Metal3", c + 13.0, tail_y, c + 13.0, 29.0, 0.5)
+    sheet.via_stack(c + 18.5, 31.0, "Metal1", "Metal3")
+    sheet.wire("Metal3", c + 18.5, 31.0, c + 18.5, sum(VDD_RAIL) / 2, 0.5)
+    sheet.via_stack(c + 18.5, sum(VDD_RAIL) / 2, "Metal2", "Metal3")
+
+    # place the bias PMOS under the VDD rail
+    m6 = Transistor(sheet, "pmos", c - 34.0, 59.7, 0.3, 8)  # weak diode for the mirror headroom
+    m1 = Transistor(sheet, "pmos", c - 24.0, 59.0, 1, 2)
+    m2 = Transistor(sheet, "pmos", c - 20.0, 59.0, 1, 2)
+    m4 = Transistor(sheet, "pmos", c - 16.0, 59.0, 1, 2)
+    for device in (m6, m1, m2, m4):
+        device.connect_gates("bottom")
+        device.extend([0], VDD_RAIL[0] + 0.1)
+    m6.tie_to_gate(1)
+    m1.tie_to_gate(1)
+    sheet.wire("Metal1", m1.left(), m1.gate_y, m4.right(), m4.gate_y, 0.26)
+
+    # route IINTA to the PMOS gates and its pin
+    sheet.via_stack(m1.x(1), m1.gate_y, "Metal1", "Metal3")
+    sheet.wire("Metal3", m1.x(1), 0.5, m1.x(1), m1.gate_y, 0.5)
+    sheet.wire("Metal3", m1.x(1), 0.5, m1.x(1), 5.0, 1.0)
+    sheet.label("Metal3", m1.x(1) - 0.5, 0.0, m1.x(1) + 0.5, 1.0, "IINTA")
+    sheet.wire("Metal1", m1.x(1), m8.gate_y, m8.left(), m8.gate_y, 0.26)
+    sheet.via_stack(m1.x(1), m8.gate_y, "Metal1", "Metal3")
+
+    # route vbn from M2 to the sinks
+    vbn_x = m2.x(1)
+    for y in (m17.gate_y, m3.gate_y, 59.5):
+        sheet.via_stack(vbn_x, y, "Metal1", "Metal3")
+    sheet.wire("Metal3", vbn_x, m17.gate_y, vbn_x, 59.5, 0.5)
+
+    # route vcn from M4 to M5 and the NMOS cascodes
+    vcn_x = m4.x(1)
+    for y in (m5.gate_y, m15.gate_y, 59.5):
+        sheet.via_stack(vcn_x, y, "Metal1", "Metal3")
+    sheet.wire("Metal3", vcn_x, m5.gate_y, vcn_x, 59.5, 0.5)
+
+    # route vcp from M6 to M7 and the PMOS cascodes
+    vcp_x = m6.x(1)
+    sheet.via_stack(vcp_x, m7.top - 0.5, "Metal1", "Metal3")
+    sheet.via_stack(vcp_x, m6.top - 0.15, "Metal1", "Metal3")
+    sheet.wire("Metal3", vcp_x, m7.top - 0.5, vcp_x, m6.top - 0.15, 0.5)
+    sheet.via_stack(vcp_x, m13.gate_y, "Metal2", "Metal3")
+    sheet.wire("Metal2", vcp_x, m13.gate_y, c - 3.6, m13.gate_y, 0.4)
+    sheet.via_stack(c - 3.6, m13.gate_y, "Metal1", "Metal2")
+
+    # bring INT_OUT down to its pin
+    sheet.via_stack(c + 17.0, 11.2, "Metal2", "Metal3")
+    sheet.wire("Metal3", c + 17.0, 0.5, c + 17.0, 11.2, 0.5)
+    sheet.wire("Metal3", c + 17.0, 0.5, c + 17.0, 5.0, 1.0)
+    sheet.label("Metal3", c + 16.5, 0.0, c + 17.5, 1.0, "INT_OUT")
+
+    # place CL beside C_INT, top plate on INT_OUT
+    sheet.pcell("cmim", 81.0, 22.0, w="18.3u", l="18.3u")
+    sheet.rect("TopMetal1", 98.0, 29.0, 103.05, 31.0)
+    sheet.via_stack(102.0, 30.0, "Metal5", "TopMetal1", 2, 2)
+    sheet.via_stack(102.0, 30.0, "Metal3", "Metal5", 2, 2)
+    sheet.wire("Metal3", 102.0, 30.0, 102.0, 44.0, 0.5)
+    sheet.via_stack(102.0, 44.0, "Metal2", "Metal3")
+    sheet.wire("Metal2", 102.0, 44.0, c + 2.0, 44.0, 0.4)
+    sheet.via_stack(c + 2.0, 44.0, "Metal2", "Metal3")
+    sheet.rect("Metal5", 88.0, 18.8, 90.5, 21.6)
+    sheet.via_stack(89.25, 19.5, "Metal3", "Metal5", 2, 2)
+    sheet.wire("Metal3", 89.25, sum(VSS_RAIL) / 2, 89.25, 19.5, 0.6)
+    sheet.via_stack(89.25, sum(VSS_RAIL) / 2, "Metal2", "Metal3", 2, 2)
+
+    # close a substrate ring around the NMOS with the VSS rail tap
+    ring_left, ring_right, ring_top = 79.4, c + 49.5, 14.6
+    for x in (ring_left, ring_right):
+        sheet.pcell("ptap1", x, VSS_RAIL[1], w="0.78u", l=f"{ring_top - VSS_RAIL[1]:.2f}u")
+        sheet.rect("Metal1", x + 0.14, VSS_RAIL[1] - 0.1, x + 0.64, ring_top + 0.5)
+    sheet.pcell("ptap1", ring_left, ring_top, w=f"{ring_right + 0.78 - ring_left:.2f}u", l="0.78u")
+
+    # label the supply pins
+    sheet.label("Metal2", 0.0, VSS_RAIL[0], 4.0, VSS_RAIL[1], "VSS")
+    sheet.label("Metal2", 0.0, VDD_RAIL[0], 4.0, VDD_RAIL[1], "VDD")
+    return sheet.cell
+
+
+# set the core floorplan (um): supply straps and the SUM riser in the gap
+STRAP = (165.0, 168.0)
+SUM_RISER_X = 170.0
+INTEGRATOR_X = 172.0
+INTEGRATOR_Y = DAC_SUM_Y - INTEGRATOR_SUM_Y
+CORE_TOP = DAC_HEIGHT + STUB
+CORE_BOTTOM = -6.0
+RESET_BUS_Y = -4.0
+
+
+def draw_core(layout, dac, integrator):
+    core = Sheet(layout, "stico_core")
+
+    # place the DAC on the left, the integrator level with its SUM
+    core.place(dac, 0, 0)
+    core.place(integrator, INTEGRATOR_X, INTEGRATOR_Y)
+    dac_pins = core.pins(dac, 0, 0)
+    integrator_pins = core.pins(integrator, INTEGRATOR_X, INTEGRATOR_Y)
+
+    # strap VSS and VDD across the gap on both rail metals
+    vss = (INTEGRATOR_Y + VSS_RAIL[0], INTEGRATOR_Y + VSS_RAIL[1])
+    vdd = (INTEGRATOR_Y + VDD_RAIL[0], INTEGRATOR_Y + VDD_RAIL[1])
+    for metal in ("Metal1", "Metal2"):
+        core.rect(metal, DAC_WIDTH, 0, STRAP[1], DAC_RAIL)
+        core.rect(metal, STRAP[0], 0, STRAP[1], vss[1])
+        core.rect(metal, STRAP[0], vss[0], INTEGRATOR_X, vss[1])
+        core.rect(metal, DAC_WIDTH, DAC_HEIGHT - DAC_RAIL, STRAP[1], DAC_HEIGHT)
+        core.rect(metal, STRAP[0], vdd[0], STRAP[1], DAC_HEIGHT)
+        core.rect(metal, STRAP[0], vdd[0], INTEGRATOR_X, vdd[1])
+    for y1, y2 in ((0, vss[1]), (vdd[0], DAC_HEIGHT)):
+        for j in range(int(y2 - y1)):
+            for x in (165.5, 166.5, 167.5):
+                core.via("Via1", x, y1 + 0.5 + j, below=None, above=None)
+
+    # join SUM straight across the gap and take it up to the top edge
+    core.hwire("Metal3", DAC_WIDTH - 1.0, INTEGRATOR_X + 1.0, DAC_SUM_Y, 1.0)
+    core.vwire("Metal3", SUM_RISER_X, DAC_SUM_Y, CORE_TOP, 0.5)
+    core.label("Metal3", SUM_RISER_X - 0.5, CORE_TOP - 1.0, SUM_RISER_X + 0.5, CORE_TOP, "SUM")
+
+    # join RST_N of both cells on a Metal2 bus under them
+    dac_reset = dac_pins["RST_N"][0]
+    integrator_reset, stub_y = integrator_pins["RST_N"]
+    core.hwire("Metal2", dac_reset - 0.3, integrator_reset + 0.3, RESET_BUS_Y, 0.6)
+    core.via("Via2", dac_reset, RESET_BUS_Y)
+    core.via("Via2", integrator_reset, RESET_BUS_Y)
+    core.vwire("Metal3", integrator_reset, RESET_BUS_Y - 0.5, stub_y, 1.0)
+
+    # bring the bottom ports down to the bottom edge
+    bottom = [(name, dac_pins[name]) for name in ("D_B", "RST_N", "D", "IDACN")]
+    bottom += [(name, integrator_pins[name]) for name in ("VINT", "IINTA", "VSUM", "INT_OUT")]
+    for name, (x, y) in bottom:
+        core.vwire("Metal3", x, CORE_BOTTOM, y, 1.0)
+        core.label("Metal3", x - 0.5, CORE_BOTTOM, x + 0.5, CORE_BOTTOM + 1.0, name)
+
+    # label the top stubs and the supply rails at the edges
+    for name in ("IDACP", "VDUMP"):
+        x = dac_pins[name][0]
+        core.label("Metal3", x - 0.5, CORE_TOP - 1.0, x + 0.5, CORE_TOP, name)
+    core.label("Metal2", 0, 0, 2.0, DAC_RAIL, "VSS")
+    core.label("Metal2", 0, DAC_HEIGHT - DAC_RAIL, 2.0, DAC_HEIGHT, "VDD")
+    return core.cell
 
 
 def main(path):
     layout = pya.Layout()
     layout.dbu = 0.001
-    dac = draw_dac(layout)
-    draw_core(layout, dac)
+    stdcells = load_stdcells(layout, ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1"])
+    dac = draw_dac(layout, stdcells)
+    integrator = draw_integrator(layout, stdcells)
+    core = draw_core(layout, dac, integrator)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
-    print(f"wrote {path}")
+    size = core.dbbox()
+    print(f"wrote {path}: {core.name} {size.width():.2f} x {size.height():.2f} um")
 
 
 if __name__ == "__main__":
