@@ -58,7 +58,7 @@ rrst rst_src rst_n 1k
 xch vdd vss we vset clk rst_n bit stico_channel
 cbit bit 0 50f
 
-* timestep breakpoints through the delayed-clock window of every cycle
+* timestep breakpoints through the clocked events of every cycle
 {breakpoints}
 
 * solver settings, written by the bench
@@ -123,19 +123,31 @@ echo "cint_f = $&cint"
 
 
 def breakpoint_sources(half, period):
-    """Unloaded pulse sources whose corners hold the timestep short after each CLK rise.
+    """Unloaded pulse sources whose corners hold the timestep short at every clocked event.
 
-    The kit cells and the StrongARM that switch inside one long step drive
-    Newton to NaN, from which ngspice cannot retry ('timestep too small').
-    ngspice cuts the step at each source corner, so six 10 ns pulses cover
-    the delayed-clock edge from 20 to 140 ns after CLK rises at every
-    corner, at about the cost of the reltol=1e-5 run alone.
+    PSP has no voltage limiting, so Newton diverges to NaN when one step
+    spans the StrongARM's regeneration or the delay cell and flip-flop
+    switching on the slow RC edge, and ngspice retries from that NaN
+    iterate until 'timestep too small'. ngspice cuts the step to a tenth of
+    the gap at each source corner. Ten 1 ns pulses cover the regeneration
+    in the first 10 ns after CLK rises, and six 20 ns pulses cover the
+    delayed-clock edge from 20 to 140 ns after each CLK edge, rising and
+    falling, at every corner.
     """
     lines = []
-    for number in range(6):
-        start = half + 20e-9 + number * 20e-9
-        lines.append(f"vbp{number} bp{number} 0 pulse(0 1 {start:.6e} 1n 1n 8n {period})")
-        lines.append(f"rbp{number} bp{number} 0 1meg")
+
+    # regeneration after the CLK rise
+    for number in range(10):
+        start = half + number * 1e-9
+        lines.append(f"vbr{number} br{number} 0 pulse(0 1 {start:.6e} 0.2n 0.2n 0.3n {period})")
+        lines.append(f"rbr{number} br{number} 0 1meg")
+
+    # delayed-clock edges after the CLK rise and fall
+    for edge, name in ((half, "bp"), (period, "bf")):
+        for number in range(6):
+            start = edge + 20e-9 + number * 20e-9
+            lines.append(f"v{name}{number} {name}{number} 0 pulse(0 1 {start:.6e} 1n 1n 8n {period})")
+            lines.append(f"r{name}{number} {name}{number} 0 1meg")
     return "\n".join(lines)
 
 
