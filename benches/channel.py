@@ -122,7 +122,7 @@ echo "cint_f = $&cint"
 """
 
 
-def breakpoint_sources(half, period):
+def breakpoint_sources(half, period, reset_end):
     """Unloaded pulse sources whose corners hold the timestep short at every clocked event.
 
     PSP has no voltage limiting, so Newton diverges to NaN when one step
@@ -130,9 +130,10 @@ def breakpoint_sources(half, period):
     switching on the slow RC edge, and ngspice retries from that NaN
     iterate until 'timestep too small'. ngspice cuts the step to a tenth of
     the gap at each source corner. Ten 1 ns pulses cover the regeneration
-    in the first 10 ns after CLK rises, and six 20 ns pulses cover the
+    in the first 10 ns after CLK rises, six 20 ns pulses cover the
     delayed-clock edge from 20 to 140 ns after each CLK edge, rising and
-    falling, at every corner.
+    falling, at every corner, and a 0.5 ns staircase covers the first
+    20 ns of the reset release.
     """
     lines = []
 
@@ -148,6 +149,11 @@ def breakpoint_sources(half, period):
             start = edge + 20e-9 + number * 20e-9
             lines.append(f"v{name}{number} {name}{number} 0 pulse(0 1 {start:.6e} 1n 1n 8n {period})")
             lines.append(f"r{name}{number} {name}{number} 0 1meg")
+
+    # reset release
+    corners = " ".join(f"{reset_end + number * 0.5e-9:.6e} {number % 2}" for number in range(41))
+    lines.append(f"vbrst brst 0 pwl(0 0 {corners})")
+    lines.append("rbrst brst 0 1meg")
     return "\n".join(lines)
 
 
@@ -263,7 +269,7 @@ def main():
             **common, name=name, vset=args.vset, input=f"{value}n", half=PERIOD / 2, high=PERIOD / 2 - 5e-9,
             period=PERIOD, reset_end=reset_end, reset_rise=reset_end + 5e-9, stop=stop,
             max_step=args.max_step, data=deck.with_suffix(".txt").name, options=SOLVER_OPTIONS,
-            breakpoints=breakpoint_sources(PERIOD / 2, PERIOD)))
+            breakpoints=breakpoint_sources(PERIOD / 2, PERIOD, reset_end)))
         decks.append((value, deck))
 
     # run the decks side by side, one thread each
