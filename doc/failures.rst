@@ -187,6 +187,29 @@ Channel stops at tt after the block changes
    the CI run completed. At the slow corner 4 of 7 steps still stop, so
    its rows stay listed.
 
+Slow-corner stops at the CLK rise, the delayed-clock fall and reset
+   With the delayed-clock rise covered, the slow corner still stopped in
+   4 of its 7 steps, at events that the breakpoint sources left open. At
+   the CLK rise the StrongARM regenerated inside one 1 to 2 ns step, and
+   70 to 90 ns after the CLK fall the slow RC edge crossed the delay
+   cell's threshold inside one 20 ns step, so the delay cell and the
+   flip-flop's clock inverters switched within it. The kit model warnings
+   (``SWSOA=1``) show iterates of hundreds of volts on the StrongARM
+   nodes, then of 3 kV in the conveyor's input stage, before the matrix
+   went to NaN. The OSDI models read their voltages from the last Newton
+   iterate, and ngspice keeps that iterate when it cuts a failed step, so
+   a NaN is never recovered. The bench now also puts ten 1 ns pulses
+   through the first 10 ns after each CLK rise, six 20 ns pulses 20 to
+   140 ns after each CLK fall, and a 0.5 ns staircase through the first
+   20 ns of the reset release, where the +200 and +250 nA steps stopped
+   once the clock events were covered. At reltol=1e-4, where the old
+   decks stopped within 13 to 68 us, 60-cycle slow steps at -250, -20
+   and +250 nA ran to the end. All seven slow 256-cycle steps then ran to
+   the end in 1132 to 1366 s each (0, +-20, -200 and -250 nA
+   before the reset staircase was added), with a gain error of 0.18% FS.
+   A 1 fF ``cshunt`` on every node did not help, because a comparator
+   replay still stopped at a CLK rise.
+
 Reset released on a clock edge
    The first channel decks released RST_N on a falling CLK edge, so two
    events shared one breakpoint. Reset now ends a quarter period later,
