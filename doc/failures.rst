@@ -221,3 +221,23 @@ Reset released on a clock edge
    The first channel decks released RST_N on a falling CLK edge, so two
    events shared one breakpoint. Reset now ends a quarter period later,
    while CLK is low.
+
+Core layout
+-----------
+
+Off-grid vias on the inverter inputs
+   The first DRC run of each subcell flagged M2.a, M2.c, V1.a, V2.a, V2.c
+   and the off-grid rules. The via on the input pin of
+   ``sg13g2_inv_1`` had been centred on the pin at x = 0.4675 um, off the
+   5 nm grid. It now sits at 0.465 um.
+
+Via1 array wider than its strap
+   The via array on the DAC's right VDD strap had one via more than the
+   Metal1 strap covered (V1.c1). The array is one via shorter.
+
+TopMetal1 too close to the MIM units
+   A 2 um TopMetal1 bar leaving through the 2.4 um gap between the C_INT
+   units came within 0.2 um of their MIM corners (MIM.e asks 0.6 um), and
+   a narrower bar would break the TopMetal1 width rule. One TopMetal1
+   sheet now covers the four top plates, 0.7 um past the MIM edges, and
+   SUM leaves from its edge.
