@@ -275,7 +275,6 @@ def draw_dac(layout, stdcells):
 
     # draw the n-well and its taps around the PMOS
     dac.rect("NWell", 2.5, 86.0, 160.5, 109.5)
-    dac.rect("NWell", 5.3, ROW_Y + 1.75, 26.0, 86.5)
     dac.ring(3.0, 86.28, 160.0, 109.0, well_tap=True)
     dac.rect("Metal1", 3.0, ROW_Y + 3.78, 160.0, 87.28)
     dac.rect("Metal1", 159.0, 95.0, 163.0, 105.0)
@@ -402,7 +401,7 @@ def draw_dac(layout, stdcells):
     dac.hwire("Metal3", column_x(1) + 17.15 - 0.2, SWITCH_X[1] + 0.35, CP_Y, 0.4)
     dac.hwire("Metal3", column_x(1) + 4.53 - 0.2, SWITCH_X[1] + 0.35, CN_Y, 0.4)
 
-    # place switch drivers at the far end from SUM
+    # place switch drivers in the row beside the switches
     draw_drivers(dac, stdcells)
 
     # bring ports out on stubs
@@ -480,13 +479,16 @@ def draw_switches(dac):
 
 
 # set Metal3 tracks of the driver nets between the arrays
+# Supply tracks shield each gate pair inside and the P pair from cp. A shield
+# between cn and the N pair raised the step charge, because it loads cn.
 TRACKS = {
-    "to_dump_n": 79.7, "to_sum_n": 80.3,
-    "D": 80.9, "RST_N": 81.5, "D_B": 82.1,
-    "src_off": 82.7, "src_on": 83.3, "snk_off": 83.9, "snk_on": 84.5,
-    "to_sum_p": 85.1, "to_dump_p": 85.7,
+    "to_dump_n": 79.9, "shield_n": 80.5, "to_sum_n": 81.1,
+    "D": 81.7, "RST_N": 82.3, "D_B": 82.9,
+    "snk_off": 83.5, "snk_on": 84.1, "src_off": 84.7, "src_on": 85.3,
+    "to_dump_p": 85.9, "shield_p": 86.5, "to_sum_p": 87.1, "shield_cp": 87.7,
 }
 INPUT_X = {"D": 4.0, "RST_N": 2.5, "D_B": 1.0}
+DRIVER_X = 132.5
 
 # list pin centres of the kit cells (cell origin)
 # The nor2 output is tapped low, under its B pin, because both share one x.
@@ -500,12 +502,12 @@ WIDTHS = {"sg13g2_inv_1": 1.44, "sg13g2_nand2_1": 1.92, "sg13g2_nor2_1": 1.92}
 DRIVERS = [
     ("sg13g2_nand2_1", {"Y": "src_off", "A": "D_B", "B": "RST_N"}),
     ("sg13g2_inv_1", {"Y": "src_on", "A": "src_off"}),
-    ("sg13g2_nor2_1", {"Y": "to_sum_p", "A": "src_on", "B": "to_dump_p"}),
-    ("sg13g2_nor2_1", {"Y": "to_dump_p", "A": "src_off", "B": "to_sum_p"}),
     ("sg13g2_nand2_1", {"Y": "snk_off", "A": "D", "B": "RST_N"}),
     ("sg13g2_inv_1", {"Y": "snk_on", "A": "snk_off"}),
-    ("sg13g2_nand2_1", {"Y": "to_sum_n", "A": "snk_off", "B": "to_dump_n"}),
+    ("sg13g2_nor2_1", {"Y": "to_dump_p", "A": "src_off", "B": "to_sum_p"}),
+    ("sg13g2_nor2_1", {"Y": "to_sum_p", "A": "src_on", "B": "to_dump_p"}),
     ("sg13g2_nand2_1", {"Y": "to_dump_n", "A": "snk_on", "B": "to_sum_n"}),
+    ("sg13g2_nand2_1", {"Y": "to_sum_n", "A": "snk_off", "B": "to_dump_n"}),
 ]
 
 
@@ -514,7 +516,7 @@ def draw_drivers(dac, stdcells):
 
     # place the row and drop each pin to its net's track
     # Cells stand 0.5 um apart so that neighbouring pin drops keep Metal2 spacing.
-    x = 6.0
+    x = DRIVER_X
     for kind, nets in DRIVERS:
         dac.place(stdcells[kind], x, ROW_Y)
         for pin, net in nets.items():
@@ -531,8 +533,12 @@ def draw_drivers(dac, stdcells):
             low, high = reach.get(net, (px, px))
             reach[net] = (min(low, px), max(high, px))
         x += WIDTHS[kind] + 0.5
+    row_end = x - 0.5
 
-    # bring inputs up the left edge from their stubs
+    # join the cell wells to the PMOS well above the row
+    dac.rect("NWell", DRIVER_X - 0.7, ROW_Y + 1.75, row_end + 0.7, 86.5)
+
+    # bring inputs along the row from their stubs at the left edge
     for net, px in INPUT_X.items():
         low, high = reach[net]
         reach[net] = (px, high)
@@ -547,6 +553,22 @@ def draw_drivers(dac, stdcells):
 
     for net, (low, high) in reach.items():
         dac.hwire("Metal3", low - 0.15, high + 0.15, TRACKS[net], 0.3)
+
+    # shield the gate pairs with tracks tied to the row rails
+    tie_x = row_end + 0.8
+    high = SWITCH_X[0] + 1.28 - 0.45
+    for shield, pair in (("shield_p", ("to_dump_p", "to_sum_p")), ("shield_n", ("to_dump_n", "to_sum_n"))):
+        low = min(reach[net][0] for net in pair) - 0.15
+        dac.hwire("Metal3", low, high, TRACKS[shield], 0.3)
+        dac.via_stack(tie_x, TRACKS[shield], "Metal1", "Metal3")
+    dac.vwire("Metal1", tie_x, TRACKS["shield_n"], 81.0, 0.4)
+
+    # shield cp from to_sum_p, tied at the left end, clear of the switch stacks
+    outer_x = min(reach[net][0] for net in ("to_dump_p", "to_sum_p")) - 1.3
+    dac.hwire("Metal3", outer_x - 0.15, high, TRACKS["shield_cp"], 0.3)
+    dac.vwire("Metal1", outer_x, TRACKS["shield_cp"], 86.5, 0.4)
+    dac.via("Via1", outer_x, TRACKS["shield_cp"])
+    dac.via("Via2", outer_x, TRACKS["shield_cp"], below=None, above=None)
 
 
 # set the integrator floorplan (um)
