@@ -241,3 +241,16 @@ TopMetal1 too close to the MIM units
    a narrower bar would break the TopMetal1 width rule. One TopMetal1
    sheet now covers the four top plates, 0.7 um past the MIM edges, and
    SUM leaves from its edge.
+
+Switch drivers far from the switches
+   On the first extracted core the DAC's transition charge rose from
+   0.66 fC (schematic) to 8.3 fC at the D rise and 4.1 fC at the D fall
+   in ``dac_step``. The drivers sat at the far left, so each pair of
+   complementary switch gate lines ran about 130 um side by side, with
+   21 fF between them. The gates overshot to -0.35 V and 1.49 V, their
+   edges stretched to about 100 ns, and cp dipped 67 mV. The drivers now
+   sit in the row beside the switches, with a supply track between the
+   lines of each pair and between to_sum_p and cp, so only D, D_B and
+   RST_N make the long run. The transition charge is 1.01 fC at tt. A
+   shield beside cn was tried and raised it to 1.3 fC, because it loads
+   that node.
