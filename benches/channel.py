@@ -126,18 +126,20 @@ def breakpoint_sources(half, period, reset_end):
     switching on the slow RC edge, and ngspice retries from that NaN
     iterate until 'timestep too small'. ngspice cuts the step to a tenth of
     the gap at each source corner. Ten 1 ns pulses cover the regeneration
-    in the first 10 ns after CLK rises, six 20 ns pulses cover the
+    in the first 10 ns after CLK rises, ten more the StrongARM's precharge
+    after CLK falls, six 20 ns pulses cover the
     delayed-clock edge from 20 to 140 ns after each CLK edge, rising and
     falling, at every corner, and a 0.5 ns staircase covers the first
     20 ns of the reset release.
     """
     lines = []
 
-    # regeneration after the CLK rise
-    for number in range(10):
-        start = half + number * 1e-9
-        lines.append(f"vbr{number} br{number} 0 pulse(0 1 {start:.6e} 0.2n 0.2n 0.3n {period})")
-        lines.append(f"rbr{number} br{number} 0 1meg")
+    # regeneration after the CLK rise, and precharge after the CLK fall
+    for edge, name in ((half, "br"), (period, "bq")):
+        for number in range(10):
+            start = edge + number * 1e-9
+            lines.append(f"v{name}{number} {name}{number} 0 pulse(0 1 {start:.6e} 0.2n 0.2n 0.3n {period})")
+            lines.append(f"r{name}{number} {name}{number} 0 1meg")
 
     # delayed-clock edges after the CLK rise and fall
     for edge, name in ((half, "bp"), (period, "bf")):
