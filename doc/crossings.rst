@@ -74,7 +74,10 @@ floor, and WE within 0.02 mV of VSET.
 
 The channel at VSET = 0.75 V at ss, -20 C with bcs passives (``python3
 benches/crossings.py --only ss_cold_bcs --benches "" --channel``, 64
-cycles at 0 and +-250 nA) gave no figure: its 0 nA step ran to the end in
-330 s, and its +250 nA step stopped with 'timestep too small' at 113 us,
-as the slow-corner channel steps do (``doc/failures.rst``). It is listed
-in ``signoff/pending``.
+cycles at 0 and +-250 nA, on the extracted core) ran every step to the
+end in at most 744 s. Its gain error is 0.13% FS, the WE shift 0.013 mV,
+Iref 374.8 nA, the offset 0.21 nA, the range margin 124.3 nA, SUM less
+VSUM -46.5 to +42.6 mV and tau_D 45.9 ns. The block figures in the table
+above are from the schematic netlists of an earlier revision, before the
+integrator and the DAC were drawn as one core, and have not been run
+again.
