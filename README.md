@@ -125,11 +125,35 @@ blocks before the bias, DAC, conveyor and integrator changes listed in
   against tau_D = 53.7 ns at tt, so at tt the retiming flip-flop samples a
   decided latch with a wide margin.
 
+## The drawn core
+
+The integrator with C_INT and the DAC with its switches are drawn as one
+cell, `stico_core`, by `layout/stico_core.py` on the kit's PCells (`make
+layout` writes `build/layout/stico_core.gds`). The DAC is on the left: its
+five PMOS units (four outputs around the reference) over their rhigh
+resistors, the five NMOS units over theirs, each array with a dummy at both
+ends and its own guard ring, and the switch pairs with their drivers at the
+right edge next to SUM. The integrator is on the right: C_INT as four
+cap_cmim units in a 2x2 array under one top-plate sheet on SUM, the 0.5 pF
+output capacitor beside it, the input pair split A-B-B-A in its own well,
+and the folded-cascode pairs side by side about one axis. SUM crosses from
+the DAC to the integrator in one straight Metal3 run.
+
+![Core layout](doc/stico_core_layout.png)
+
+`signoff/stico_core.toml` judges the core alone: the kit's DRC deck, the
+LVS match of Magic's extraction against `xschem/stico_core.sch`, and the
+integrator loop on the extracted core at every corner. In
+`signoff/stico.toml` the core has its `layout`, so every bench of the
+channel simulates the extracted core (capacitance only), while the bias,
+conveyor and comparator are still simulated from their schematics. The
+plot is made by `layout/plot_core.py`.
+
 ## Set-up and use
 
-The required tools are ngspice, xschem and the IHP SG13G2 kit under
-`PDK_ROOT`, GNU make and Python 3 with the packages in `requirements.txt`,
-and `signoff`, the project's sign-off command. Its last line is the verdict,
+The required tools are ngspice, xschem, KLayout with its Python module,
+Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT`, GNU make and
+Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list in `signoff/pending`.
 
@@ -141,8 +165,9 @@ Run the tests:
 
     make test
 
-`bash .ci/run` builds the netlists, runs the tests, prints `signoff/pending`
-and runs `signoff run signoff/stico.toml` on every bench and corner.
+`bash .ci/run` builds the netlists, runs the tests, prints `signoff/pending`,
+draws the core, and runs `signoff run` on `signoff/stico_core.toml` and
+then on `signoff/stico.toml`, on every bench and corner.
 `signoff sim signoff/stico.toml BENCH --corner tt` runs one bench while you
 design. `make crossings` runs the block benches at the crossings of process,
 supply, temperature and passives that the CI corners do not cover, and
