@@ -127,10 +127,9 @@ Second review
      - The channel is run at both VSET ends at the slow corner with
        +-250 nA, and held to the WE shift limit.
      - ``channel_vset_low`` and ``channel_vset_high`` (rows
-       ``we_shift_vset_low`` and ``we_shift_vset_high``). In the first CI
-       run one step of each stopped in the simulator and was rerun at
-       first-order gear, giving 0.024 and 0.018 mV. The bench no longer
-       reruns, so both rows are open in ``signoff/pending``.
+       ``we_shift_vset_low`` and ``we_shift_vset_high``), 0.028 and
+       0.020 mV on the extracted core (``signoff sim signoff/stico.toml
+       channel_vset_low channel_vset_high --corner slow``).
 
 Review of the first channel
 ---------------------------
@@ -165,13 +164,17 @@ Review of the first channel
    * - 12
      - Channel steps stop with 'timestep too small' at digital events.
      - serious
-     - Partly fixed. The mechanism is found (Newton iterates of switching
-       kit cells and the StrongARM running to NaN, from which ngspice
-       cannot retry) and recorded in ``doc/failures.rst``. Timestep
-       breakpoints through each delayed-clock window let every typical and
-       fast step complete; 4 of 7 slow steps still stop.
-     - ``channel`` and ``mismatch`` at every corner. The rows that lose
-       their figure are listed in ``signoff/pending``.
+     - The mechanism is found (Newton iterates of the StrongARM and of
+       the kit cells switching inside one long step run to NaN, from which
+       ngspice cannot retry) and recorded in ``doc/failures.rst``.
+       Unloaded pulse sources in every step deck hold the timestep short
+       through the StrongARM's regeneration and precharge, the
+       delayed-clock edges and the reset release, at every corner.
+     - ``channel``, ``mismatch`` and the VSET benches at every corner
+       they run, and the crossing channel in ``doc/crossings.rst``. A
+       stopped step still fails its bench. The slow 0, +137 and -61 nA
+       inputs and the same at tt, which the bench does not use, ran to
+       the end in 64-cycle runs of ``benches/channel.py``.
    * - 13
      - Untrimmed offset of -19 to +54 nA from separate I_B and I_B' chains.
      - serious
