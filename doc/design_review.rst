@@ -172,9 +172,10 @@ Review of the first channel
        delayed-clock edges and the reset release, at every corner.
      - ``channel``, ``mismatch`` and the VSET benches at every corner
        they run, and the crossing channel in ``doc/crossings.rst``. A
-       stopped step still fails its bench. The slow 0, +137 and -61 nA
-       inputs and the same at tt, which the bench does not use, ran to
-       the end in 64-cycle runs of ``benches/channel.py``.
+       stopped step still fails its bench. Inputs of +137 and -61 nA,
+       which the bench does not use, ran to the end at tt and slow in
+       64-cycle runs of ``benches/channel.py`` on the schematic blocks
+       before the core was drawn (README, results).
    * - 13
      - Untrimmed offset of -19 to +54 nA from separate I_B and I_B' chains.
      - serious
