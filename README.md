@@ -54,49 +54,64 @@ estimated wire loads on WE, SUM, VINT, CLK and D.
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), from one
-CI run of `signoff run signoff/stico.toml` on a clean clone of this
-revision, which took 3556 s on eight cores. The run before it, on the first
-channel, took 3059 s. The slow-corner channel figures are missing because
-4 of that corner's 7 steps stopped in the simulator (see
-`doc/failures.rst`).
+The integrator and the DAC are simulated from their extracted layout
+(capacitance only), and the bias, conveyor and comparator from their
+schematics. The figures come from these runs of the current netlists:
 
-| row | limit | tt | slow | fast | bench |
+| run | what |
+|---|---|
+| A | `.ci/run` on a clean clone of revision 861ab7d, which this table follows in docs only. It had not finished when the table was written: the fast channel, the block benches and the first mismatch sample are in |
+| B | `signoff run signoff/stico_core.toml` in run A: SIGNOFF PASS |
+| C | `signoff sim signoff/stico.toml channel_vset_low channel_vset_high --corner slow`, 3 steps of 64 cycles each |
+| D | `benches/channel.py --steps 0,137,-61 --cycles 64 --settle 16` at slow and at tt, inputs that the bench does not use |
+| E | the first CI run of the schematic channel (revision 809c897), before the core was drawn |
+
+| row | limit | tt | slow | fast | bench, run |
 |---|---|---|---|---|---|
-| DC gain and linearity error, offset removed | <= 1.5% FS | 0.19% | no figure | 0.15% | channel |
-| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.017 mV | no figure | 0.016 mV | channel |
-| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 70.2 deg | 68.3 deg | 69.6 deg | conveyor_stb |
-| integrator phase margin, operation and reset | >= 55 deg | 71.8 deg | 73.1 deg | 70.5 deg | integrator_stb |
-| bias start-up from a 10 us ramp | <= 100 us | 22.6 us | 20.9 us | 27.3 us | startup |
-| input-referred noise, 1 Hz to 1.5 kHz (.noise estimate) | <= 50 pA | 36.3 pA | 29.7 pA | 45.6 pA | noise |
-| the same, sink half of the DAC alone on SUM | | 53.8 pA | 47.9 pA | 60.2 pA | noise |
-| analog power, 32 cycles at zero input | | 11.1 uW | | | power |
-| Iref measured on the DAC (plan: 270 to 400 nA) | | 323.2 nA | | 384.5 nA | channel |
-| zero-input offset | | 0.74 nA | | 1.42 nA | channel |
-| Iref less 250 nA and offset | >= 0 | 72.4 nA | no figure | 133.8 nA | channel |
-| SUM less VSUM over the steps | -100 to +200 mV | -54 to +52 mV | no figure | -62 to +59 mV | channel |
-| tau_D from the bit edges (plan: 20 to 130 ns) | | 53.8 ns | | 31.1 ns | channel |
+| DC gain and linearity error, offset removed | <= 1.5% FS | 0.19% (E); 0.148% (D) | 0.137% (D) | 0.136% | channel, A |
+| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.017 mV (E) | | 0.016 mV | channel, A |
+| the same at VSET 0.75 V and 0.85 V | <= 1 mV | | 0.028, 0.020 mV | | channel_vset_low/high, C |
+| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 70.4 deg | 68.4 deg | 69.7 deg | conveyor_stb, A |
+| conveyor OTA pole over loop crossover | >= 8 | 10.8 | 9.8 | 10.6 | conveyor_stb, A |
+| integrator phase margin, operation and reset | >= 55 deg | 73.2 deg | 74.2 deg | 72.2 deg | integrator_stb, A and B |
+| bias start-up from a 10 us ramp | <= 100 us | 22.6 us | 21.0 us | 27.3 us | startup, A |
+| input-referred noise, 1 Hz to 1.5 kHz (.noise estimate) | <= 50 pA | 36.3 pA | 29.7 pA | 45.6 pA | noise, A |
+| the same, sink half of the DAC alone on SUM | | 54.1 pA | 48.0 pA | 60.6 pA | noise, A |
+| analog power, 32 cycles at zero input | | 11.2 uW | | | power, A |
+| Iref measured on the DAC (plan: 270 to 400 nA) | | 323.3 nA (D) | 278.3 nA (D) | 384.6 nA | channel, A |
+| zero-input offset | | 0.35 nA (D) | 0.24 nA (D) | 0.47 nA | channel, A |
+| Iref less 250 nA and offset | >= 0 | 72.8 nA (D) | 27.6 nA (D) | 134.4 nA | channel, A |
+| SUM less VSUM over the steps | -100 to +200 mV | -36 to +42 mV (D) | -30 to +36 mV (D) | -62 to +59 mV | channel, A |
+| tau_D from the bit edges (plan: 20 to 130 ns) | | 53.9 ns (D) | 86.6 ns (D) | 31.2 ns | channel, A |
+| core area, DRC and LVS | | 54 870 um2, clean | | | B |
 
-Over the six fixed-seed mismatch samples at tt (`mismatch`, 64 cycles at 0
-and +-200 nA) the gain error is 0.04 to 0.16% FS, Iref runs from 318.5 to
-327.3 nA, the offset from -8.7 to +4.8 nA (sigma 4.5 nA), the WE offset
-from VSET from -6.3 to -0.6 mV (sigma 2.2 mV), and the range margin stays
-65.6 to 74.6 nA above zero. The first channel's offset ran from -18.8 to
-+54.4 nA.
+The first mismatch sample of run A gives a gain error of 0.14% FS, Iref
+324.7 nA, an offset of -10.1 nA and a range margin of 64.9 nA. Over the six
+samples of run E the gain error was 0.04 to 0.16% FS, the offset sigma
+4.5 nA and the range margin 65.6 to 74.6 nA.
+
+On the extracted core the DAC's transition charge is 1.01 fC at tt
+(`dac_step`), against 0.66 fC on the schematic. The slow-corner channel
+ran six of its seven 256-cycle steps to the end on the first drawing of
+the core, and the seventh stopped at a CLK fall at 317.7 us. With the
+precharge breakpoints added, that step ran to the end (ngspice on the
+same deck). The channel at VSET 0.75 V at ss, -20 C with bcs passives
+ran to the end and is in `doc/crossings.rst`.
 
 The noise stretch of 30 pA is met only at the slow corner. The noise
-bench's post-processing (`post.log` of each run) splits the typical 36.3 pA
-into 21.9 pA from the DAC, 21.4 pA from the conveyor and 19.4 pA from the
-bias. The thermal noise of the degeneration resistors dominates each, and
-the drop they may take is bounded by the SUM window and the supply.
+bench's post-processing (`post.log` of each run) gives each device's and
+each block's share. The thermal noise of the degeneration resistors
+dominates, and the drop they may take is bounded by the SUM window and
+the supply.
 
-The slow-corner channel, its VSET steps and the rows of the decimator, the
-model and the power total are open, each with its reason, in
-`signoff/pending`.
+The model, the decimator, its flow and the power total are open, each
+with its reason, in `signoff/pending`.
 
-Each 256-cycle channel step took 899 to 1220 s at tt and 935 to 1017 s at
-fast, with eight ngspice runs sharing the eight cores, against an aim of
-3 minutes on one thread.
+One 256-cycle channel step took 2700 s at fast in run A, with more
+ngspice runs than cores, and 868 to 1021 s for 80 cycles in run D. That
+is far from the aim of 3 minutes on one thread. Run E took 3556 s in all
+on eight cores. Run A had run 70 minutes when this was written, with the
+tt and slow channel steps still to finish, against an aim of 30 minutes.
 
 ## Notes on the +200 nA run of the first channel
 
