@@ -127,10 +127,9 @@ def breakpoint_sources(half, period, reset_end):
     iterate until 'timestep too small'. ngspice cuts the step to a tenth of
     the gap at each source corner. Ten 1 ns pulses cover the regeneration
     in the first 10 ns after CLK rises, ten more the StrongARM's precharge
-    after CLK falls, six 20 ns pulses cover the
-    delayed-clock edge from 20 to 140 ns after each CLK edge, rising and
-    falling, at every corner, and a 0.5 ns staircase covers the first
-    20 ns of the reset release.
+    after CLK falls, six 20 ns pulses cover the delayed-clock edges from
+    20 to 140 ns after each CLK edge, at every corner, and a 0.5 ns
+    staircase covers the first 20 ns of the reset release.
     """
     lines = []
 
