@@ -12,8 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import stico_meas as meas  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import meas  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = meas.PERIOD_S

@@ -12,8 +12,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import stico_meas as meas  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import meas  # noqa: E402
 
 NAMES = ["v(clk)", "v(we)", "v(xch.vint)", "v(xch.sum)", "v(xch.d)"]
 FIRST_CYCLE = 100

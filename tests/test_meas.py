@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import stico_meas as meas  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import meas  # noqa: E402
 
 T = meas.PERIOD_S
 IREF = 320e-9

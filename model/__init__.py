@@ -1,0 +1,1 @@
+"""Stico loop model and measurements"""

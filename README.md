@@ -189,7 +189,7 @@ supply, temperature and passives that the CI corners do not cover, and
 writes its runs to `build/crossings/`.
 
 The benches are in `benches/`. `channel.py` runs the channel steps as
-parallel ngspice processes, one thread each, and `stico_meas.py` holds its
+parallel ngspice processes, one thread each, and `model/meas.py` holds its
 measurement, which `tests/test_meas.py` checks on ideal bitstreams and on
 bad input. After each `noise` run, `noise_rank.py` prints the largest device
 contributions and each block's share, input-referred, to the run's
