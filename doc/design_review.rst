@@ -25,9 +25,10 @@ Findings on the plan
      - serious
      - The flip-flop in ``stico_comparator`` takes the rising edge delayed
        by tau_D, so every packet lasts one period.
-     - ``channel`` prints ``tau_d_ns`` from the bit edges. The ``sndr``
-       bench and the model test of the half-period variant are not built
-       yet (pending ``model``).
+     - ``channel`` prints ``tau_d_ns`` from the bit edges. ``sndr`` takes
+       tau_D from ``comparator_tran`` at its corner, and
+       ``tests/test_model.py`` shows the half-period variant at least 3 dB
+       below it in peak SNDR.
    * - 2
      - SUM has no DC path, so an operating point rails SUM and VINT, and
        the cell capacitor starts away from VSET.
@@ -94,7 +95,8 @@ Findings on the plan
        loop leaves about 110 pA.
      - moderate
      - Budget recomputed, and test tones stay below 600 Hz.
-     - Not built yet (pending ``model``).
+     - ``sndr`` at the slow corner, with a 99.6 Hz tone. The model refuses
+       tones above 600 Hz.
 
 Second review
 -------------
@@ -238,9 +240,9 @@ Review of the revised plan
        noise.
      - moderate
      - ``noise`` runs a second case with only the sink half on SUM and
-       prints ``dac_sink_pa``. The model is to carry it as gain noise.
-     - ``noise`` (``dac_sink_pa``). The ``sndr`` bench is not built yet
-       (pending ``model``).
+       prints ``dac_sink_pa``. The model carries the sink half's whole
+       density as gain noise on Iref.
+     - ``noise`` (``dac_sink_pa``), and ``sndr`` at the slow corner.
    * - 20
      - The pad pole at 700 nA of pass current at ss, -20 C with bcs
        passives leaves about 54 deg.
