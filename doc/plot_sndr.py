@@ -48,14 +48,14 @@ def main():
     axes.plot(curve[:, 0], curve[:, 1], marker="o", markersize=3)
     best = int(np.argmax(curve[:, 1]))
     axes.annotate(f"{curve[best, 1]:.1f} dB at {curve[best, 0]:.2f} dBFS", (curve[best, 0], curve[best, 1]),
-                  xytext=(-150, -10), textcoords="offset points", arrowprops={"arrowstyle": "->"})
+                  xytext=(-170, -45), textcoords="offset points", arrowprops={"arrowstyle": "->"})
     axes.axhline(62.0, color="tab:red", linewidth=0.8, linestyle="--", label="specification, 62 dB")
     axes.set_xlabel("input amplitude (dBFS)")
     axes.set_ylabel("SNDR in 1.5 kHz (dB)")
-    axes.set_ylim(bottom=-10)
+    axes.set_ylim(10 * np.floor(curve[:, 1].min() / 10) - 5, 75)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left", fontsize=8)
-    axes.set_title(f"Model SNDR, {source}", fontsize=8)
+    axes.set_title(f"Model SNDR against amplitude\n{source}", fontsize=8)
     figure.tight_layout()
     output = HERE / "sndr_curve.png"
     figure.savefig(output, dpi=100)
@@ -63,13 +63,13 @@ def main():
 
     # output spectrum at the peak
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
-    axes.plot(spectrum[1:, 0], spectrum[1:, 1], linewidth=0.8)
-    axes.set_xscale("log")
+    axes.plot(spectrum[:, 0], spectrum[:, 1], linewidth=0.8)
+    axes.set_xlim(0, spectrum[-1, 0])
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("code power (dBFS, Hann)")
     axes.set_ylim(-140, 5)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.set_title(f"Model output spectrum, {spectrum_source}", fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    axes.set_title(f"Model output spectrum at the peak\n{spectrum_source}", fontsize=8)
     figure.tight_layout()
     output = HERE / "sndr_spectrum.png"
     figure.savefig(output, dpi=100)

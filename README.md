@@ -65,6 +65,7 @@ schematics. The figures come from these runs of the current netlists:
 | C | `signoff sim signoff/stico.toml channel_vset_low channel_vset_high --corner slow`, 3 steps of 64 cycles each |
 | D | `benches/channel.py --steps 0,137,-61 --cycles 64 --settle 16` at slow and at tt, inputs that the bench does not use |
 | E | the first CI run of the schematic channel (revision 809c897), before the core was drawn |
+| F | `signoff sim signoff/stico.toml sndr --corner slow --out build/signoff/sndr_slow` on revision 3f3fe10, 492 s |
 
 | row | limit | tt | slow | fast | bench, run |
 |---|---|---|---|---|---|
@@ -84,6 +85,8 @@ schematics. The figures come from these runs of the current netlists:
 | SUM less VSUM over the steps | -100 to +200 mV | -36 to +42 mV (D) | -30 to +36 mV (D) | -62 to +59 mV | channel, A |
 | tau_D from the bit edges (plan: 20 to 130 ns) | | 53.9 ns (D) | 86.6 ns (D) | 31.2 ns | channel, A |
 | core area, DRC and LVS | | 54 870 um2, clean | | | B |
+| peak SNDR in 1.5 kHz, model | >= 62 dB (slow) | | 64.9 dB at -0.5 dBFS | | sndr, F |
+| dynamic range, model (stretch) | >= 66 dB (slow) | | 57.4 dB, not met | | sndr, F |
 
 The first mismatch sample of run A gives a gain error of 0.14% FS, Iref
 324.7 nA, an offset of -10.1 nA and a range margin of 64.9 nA. Over the six
@@ -104,8 +107,8 @@ each block's share. The thermal noise of the degeneration resistors
 dominates, and the drop they may take is bounded by the SUM window and
 the supply.
 
-The model, the decimator, its flow and the power total are open, each
-with its reason, in `signoff/pending`.
+The decimator, its flow, the power total and the model's agreement with
+the channel are open, each with its reason, in `signoff/pending`.
 
 One 256-cycle channel step took 2700 s at fast in run A, with more
 ngspice runs than cores, and 868 to 1021 s for 80 cycles in run D. That
@@ -164,6 +167,74 @@ channel simulates the extracted core (capacitance only), while the bias,
 conveyor and comparator are still simulated from their schematics. The
 plot is made by `layout/plot_core.py`.
 
+## The loop model
+
+`model/stico.py` runs the loop's difference equation one clock cycle at a
+time. Its state is the charge C_INT (SUM - VINT) since reset. At each CLK
+rise the comparator decides on VINT against VTH plus its offset. The DAC
+keeps the previous bit for tau_D and then takes the new one, so part of the
+previous packet falls in each cycle, and each switch adds its transition
+charge to SUM. VINT follows the charge within the integrator's range,
+scaled by its finite DC gain. Past that range the charge moves SUM
+instead, and charge that would take SUM outside its compliance window is
+lost. The input noise and the gain noise on Iref are seeded sequences with
+the densities that `.noise` gives.
+
+The `sndr` bench runs the block decks below at its corner, one ngspice
+process each on one thread, and prints every parameter that it takes.
+
+| parameter | taken from | slow corner (F) |
+|---|---|---|
+| Iref source and sink | the DAC deck of `channel` | 278.68 and 277.86 nA |
+| C_INT | the same deck | 4.416 pF |
+| transition charge at a D rise and a D fall | `dac_step`, five edges each | +1.705 and -0.963 fC |
+| tau_D | `comparator_tran` | 86.09 ns (3.3% of T) |
+| comparator offset | `comparator_tran` decides 1 mV correctly, so 1 mV is taken | 1.0 mV |
+| VINT range about VTH and DC gain | `integrator_op`, where the gain falls under 40 dB | -0.366 to +0.379 V, 52.1 dB |
+| SUM compliance window about VSUM | the SUM budget; `dac_step` prints both halves at its ends | -0.10 to +0.20 V |
+| input noise, white and 1/f at 1 Hz | `noise` with both halves on SUM, fitted | 0.665 and 5.25 pA/rtHz |
+| gain noise on Iref, white and 1/f at 1 Hz | `noise` with the sink half alone, fitted | 2.92 and 47.6 ppm/rtHz |
+
+The bench then drives a 99.6 Hz sine (bin 34 of a 1024-point FFT of the
+codes) through the model and the bit-true sinc2 decimator, from -80 to
+-0.25 dBFS of the mean Iref. The spectrum is Hann-windowed, and SNDR
+counts every bin up to 1.5 kHz except the lowest three. Each amplitude
+sums the power of 16 runs whose tones start at evenly spread phases,
+because an ideal first-order loop never forgets its start and the SNDR of
+one run spreads by about 2 dB. Dynamic range is extrapolated on a slope of
+1 dB/dB from the points at -20 dBFS and below whose SNDR is above 0 dB.
+The curve, the spectrum at the peak and the parameters go to
+`sndr_curve.csv`, `sndr_spectrum.csv` and `sndr_parameters.json` in the
+run folder, and `doc/plot_sndr.py` draws them.
+
+![SNDR against amplitude](doc/sndr_curve.png)
+
+![Spectrum at the peak](doc/sndr_spectrum.png)
+
+With equal halves, no noise and tau_D = 4% of T, the same measurement
+gives 64.0 dB at -3 dBFS and 66.4 dB at -1 dBFS, against 63.7 and 66.6 dB
+in the plan. With the DAC updated on the CLK falling edge it gives 57.0
+and 58.7 dB. `tests/test_model.py` holds the first pair to 0.5 dB and the
+falling-edge variant at least 3 dB below in peak SNDR.
+
+At low amplitude the loop's own idle patterns set the floor. The ideal
+loop at the slow corner's Iref and tau_D reaches only 15 dB at -40 dBFS,
+and its dynamic range by the same extrapolation is 57.1 dB. The 66 dB
+stretch is therefore out of reach of this loop as it stands. At the slow
+corner the 0.8 nA between the DAC halves and the net 0.74 fC of each pair
+of transitions act as a small DC input, whose idle tones near 760 Hz lie
+about 58 dB below full scale at the lowest amplitudes.
+
+Note that the model is conservative in three places. Charge past the end
+of VINT's range is put on C_INT alone, without SUM's own capacitance, so
+SUM moves sooner. Both DAC halves count as input noise, where only one is
+on SUM at a time. The sink half's whole noise also counts as gain noise.
+The model leaves out the comparator's kickback and any leakage at SUM.
+
+`stico.mean_current` measures the model's mean input over a window of
+whole cycles as `model/meas.py` does on the transistors, for the
+comparison with the channel, which the channel bench does not make yet.
+
 ## Set-up and use
 
 The required tools are ngspice, xschem, KLayout with its Python module,
@@ -175,6 +246,11 @@ failed is on the list in `signoff/pending`.
 Run the whole channel at the typical corner:
 
     make channel-tt
+
+Run the SNDR bench at the slow corner, and draw its plots:
+
+    signoff sim signoff/stico.toml sndr --corner slow --out build/signoff/sndr_slow
+    python3 doc/plot_sndr.py build/signoff/sndr_slow/spec/sndr/slow
 
 Run the tests:
 
