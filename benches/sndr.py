@@ -167,27 +167,27 @@ def main():
             sys.exit(f"sndr: {error}")
 
     try:
-        # DAC currents and C_INT
+        # read the DAC currents and C_INT
         iref_source = -channel.figure(logs["iref"], "iref_source_a")
         iref_sink = channel.figure(logs["iref"], "iref_sink_a")
         c_int = channel.figure(logs["iref"], "cint_f")
 
-        # transition charge, compliance
+        # read the transition charges and the compliance currents
         rises, falls = dac_edges(logs["dac_step"])
         sources, sinks = compliance(logs["dac_step"])
 
-        # comparator
+        # check the comparator's decisions
         if channel.figure(logs["comparator_tran"], "decisions_ok") != 1:
             raise RuntimeError("the comparator bench decided a 1 mV cycle wrongly")
         tau_d = channel.figure(logs["comparator_tran"], "tau_d_ns") * 1e-9
         tresolve = channel.figure(logs["comparator_tran"], "tresolve_ns") * 1e-9
 
-        # integrator range and gain
+        # read the integrator's range and gain
         vint_high = channel.figure(logs["integrator_op"], "vint_hi_v")
         vint_low = channel.figure(logs["integrator_op"], "vint_lo_v")
         gain_db = channel.figure(logs["integrator_op"], "gain_db_min")
 
-        # noise densities
+        # fit the noise densities
         noise_total = channel.figure(logs["noise"], "inoise_pa") * 1e-12
         sink_total = channel.figure(logs["noise"], "dac_sink_pa") * 1e-12
         white, flicker = stico.fit_density(*read_density(folder / "density_both.txt"))
@@ -218,7 +218,7 @@ def main():
     except stico.ModelError as error:
         sys.exit(f"sndr: bad parameters from the block decks: {error}")
 
-    # report the parameters
+    # print the parameters
     print(f"sndr: Iref source {iref_source * 1e9:.2f} nA, sink {iref_sink * 1e9:.2f} nA (iref); "
           f"C_INT {c_int * 1e12:.4f} pF (iref)")
     print(f"sndr: DAC at SUM-VSUM 0, -0.1, +0.2 V: source {sources[0]:.2f}, {sources[1]:.2f}, {sources[2]:.2f} nA, "
@@ -237,7 +237,7 @@ def main():
     print(f"sndr: gain noise {np.sqrt(params.gain_noise_white) * 1e6:.3f} ppm/rtHz white, "
           f"{np.sqrt(params.gain_noise_flicker) * 1e6:.3f} ppm/rtHz at 1 Hz (noise, sink half)")
 
-    # amplitude sweep
+    # sweep the amplitude
     started = time.monotonic()
     print(f"sndr: sweep of {len(AMPLITUDES)} amplitudes, {args.phases} phases each, "
           f"{args.length}-point Hann FFT", flush=True)
@@ -258,7 +258,7 @@ def main():
           f"{result['vint_range'][1]:+.3f} V about VTH, SUM {result['sum_range'][0] * 1e3:+.1f} to "
           f"{result['sum_range'][1] * 1e3:+.1f} mV about VSUM, sweep took {time.monotonic() - started:.0f} s")
 
-    # curve and spectrum for the datasheet
+    # write the curve and the spectrum at the peak
     source = f"sndr bench, corner {corner}, revision {revision()}"
     np.savetxt(folder / "sndr_curve.csv", np.column_stack([result["amplitude_dbfs"], result["sndr_db"]]),
                fmt="%.4f", delimiter=",", header=f"{source}\namplitude_dbfs,sndr_db", comments="# ")

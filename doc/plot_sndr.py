@@ -43,7 +43,7 @@ def main():
     if "corner slow" not in source:
         sys.exit(f"plot_sndr: the run is not at the slow corner ({source})")
 
-    # SNDR against amplitude
+    # draw SNDR against amplitude
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     axes.plot(curve[:, 0], curve[:, 1], marker="o", markersize=3)
     best = int(np.argmax(curve[:, 1]))
@@ -61,7 +61,7 @@ def main():
     figure.savefig(output, dpi=100)
     print(f"plot_sndr: wrote {output}")
 
-    # output spectrum at the peak
+    # draw the spectrum at the peak
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     axes.plot(spectrum[:, 0], spectrum[:, 1], linewidth=0.8)
     axes.set_xlim(0, spectrum[-1, 0])

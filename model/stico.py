@@ -53,7 +53,7 @@ class Parameters:
                 raise ModelError(f"{field.name} is not finite")
             object.__setattr__(self, field.name, float(value))
 
-        # physical ranges
+        # check the physical ranges
         checks = [
             ("iref_source", 10e-9 < self.iref_source < 10e-6),
             ("iref_sink", 10e-9 < self.iref_sink < 10e-6),
@@ -170,13 +170,13 @@ def run_loop(params, current, seed=1, falling_edge=False):
     p = params
     delay = 0.5 * PERIOD if falling_edge else p.tau_d
 
-    # noise sequences
+    # draw the noise sequences
     rng = np.random.default_rng(seed)
     noise = shaped_noise(rng, p.noise_white, p.noise_flicker, cycles, runs)
     gain = 1.0 + shaped_noise(rng, p.gain_noise_white, p.gain_noise_flicker, cycles, runs)
     drive = current + noise
 
-    # charge limits: VINT at the end of its range and SUM at the edge of its window
+    # limit the charge where VINT ends its range and SUM leaves its window
     lowest = p.c_int * (p.reset_level - p.range_high + p.sum_low)
     highest = p.c_int * (p.reset_level - p.range_low + p.sum_high)
     follow = 1.0 / (1.0 + 10.0 ** (-p.gain_db / 20.0))
@@ -184,7 +184,7 @@ def run_loop(params, current, seed=1, falling_edge=False):
     # VINT below VTH plus the offset is a charge above this threshold
     threshold = p.c_int * (p.reset_level - p.offset / follow)
 
-    # input charge of both segments of every cycle
+    # split each cycle's input charge at the update edge
     early = drive * delay
     late = drive * (PERIOD - delay)
 
@@ -202,22 +202,22 @@ def run_loop(params, current, seed=1, falling_edge=False):
         bit = charge > threshold
         bits[n] = bit
 
-        # previous packet until the update edge
+        # keep the previous packet until the update edge
         charge += early[n] + level * gain[n] * delay
         np.minimum(np.maximum(charge, lowest, out=charge), highest, out=charge)
 
-        # transition charge at the switch
+        # add the transition charge at the switch
         if injects:
             charge += (bit ^ previous) * np.where(bit, p.charge_rise, p.charge_fall)
         at_update[n] = charge
 
-        # new packet to the next CLK rise
+        # run the new packet to the next CLK rise
         level = np.where(bit, -p.iref_sink, p.iref_source)
         charge += late[n] + level * gain[n] * (PERIOD - delay)
         np.minimum(np.maximum(charge, lowest, out=charge), highest, out=charge)
         previous = bit
 
-    # VINT and SUM at both ends of each segment
+    # find VINT and SUM at both ends of each segment
     states = np.concatenate([at_edge, at_update])
     vint = np.clip((p.reset_level - states / p.c_int) * follow, p.range_low, p.range_high)
     sum_node = states / p.c_int - p.reset_level + vint
@@ -336,7 +336,7 @@ def measure(params, amplitudes_dbfs, frequency=100.0, phases=4, length=FFT_LENGT
         phase = 2.0 * np.pi * np.array([number for _, number in chunk]) / phases
         current = sine_input(amplitude, frequency, phase, cycles)
 
-        # loop and decimator
+        # run the loop and score each run
         trace = run_loop(params, current, seed=seeds[start // batch], falling_edge=falling_edge)
         for name in ranges:
             values = getattr(trace, name)

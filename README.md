@@ -66,6 +66,7 @@ schematics. The figures come from these runs of the current netlists:
 | D | `benches/channel.py --steps 0,137,-61 --cycles 64 --settle 16` at slow and at tt, inputs that the bench does not use |
 | E | the first CI run of the schematic channel (revision 809c897), before the core was drawn |
 | F | `signoff sim signoff/stico.toml sndr --corner slow --out build/signoff/sndr_slow` on revision 3f3fe10, 492 s |
+| G | the same at tt and at fast on revision c896b59, 441 s and 364 s |
 
 | row | limit | tt | slow | fast | bench, run |
 |---|---|---|---|---|---|
@@ -85,8 +86,8 @@ schematics. The figures come from these runs of the current netlists:
 | SUM less VSUM over the steps | -100 to +200 mV | -36 to +42 mV (D) | -30 to +36 mV (D) | -62 to +59 mV | channel, A |
 | tau_D from the bit edges (plan: 20 to 130 ns) | | 53.9 ns (D) | 86.6 ns (D) | 31.2 ns | channel, A |
 | core area, DRC and LVS | | 54 870 um2, clean | | | B |
-| peak SNDR in 1.5 kHz, model | >= 62 dB (slow) | | 64.9 dB at -0.5 dBFS | | sndr, F |
-| dynamic range, model (stretch) | >= 66 dB (slow) | | 57.4 dB, not met | | sndr, F |
+| peak SNDR in 1.5 kHz, model | >= 62 dB (slow) | 65.5 dB (G) | 64.9 dB at -0.5 dBFS | 65.5 dB (G) | sndr, F |
+| dynamic range, model (stretch) | >= 66 dB (slow) | 59.2 dB (G) | 57.4 dB, not met | 57.0 dB (G) | sndr, F |
 
 The first mismatch sample of run A gives a gain error of 0.14% FS, Iref
 324.7 nA, an offset of -10.1 nA and a range margin of 64.9 nA. Over the six
@@ -230,6 +231,10 @@ of VINT's range is put on C_INT alone, without SUM's own capacitance, so
 SUM moves sooner. Both DAC halves count as input noise, where only one is
 on SUM at a time. The sink half's whole noise also counts as gain noise.
 The model leaves out the comparator's kickback and any leakage at SUM.
+
+At tt and at fast the largest amplitudes take VINT to the end of its
+range, and SUM then moves by up to -100 and +122 mV at fast, at the edge
+of its window. The peak is below that amplitude at every corner.
 
 `stico.mean_current` measures the model's mean input over a window of
 whole cycles as `model/meas.py` does on the transistors, for the
