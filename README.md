@@ -232,9 +232,12 @@ SUM moves sooner. Both DAC halves count as input noise, where only one is
 on SUM at a time. The sink half's whole noise also counts as gain noise.
 The model leaves out the comparator's kickback and any leakage at SUM.
 
-At tt and at fast the largest amplitudes take VINT to the end of its
-range, and SUM then moves by up to -100 and +122 mV at fast, at the edge
-of its window. The peak is below that amplitude at every corner.
+At fast, VINT reaches the end of its range from -1 dBFS up, SUM moves by
+-91 to +100 mV there, and from -0.5 dBFS it reaches the -100 mV edge of
+its window, where charge is lost. Note that -1 dBFS of the fast corner's
+Iref is a peak of 343 nA, beyond the +-250 nA input range. At tt VINT
+reaches the end of its range from -0.5 dBFS, and SUM moves by less than
+10 mV.
 
 `stico.mean_current` measures the model's mean input over a window of
 whole cycles as `model/meas.py` does on the transistors, for the
