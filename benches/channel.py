@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import meas  # noqa: E402
+from model import meas, stico  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = meas.PERIOD_S
@@ -238,10 +238,6 @@ def main():
 
     # write the decks
     common = {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"], "root": ROOT, "vdd": vdd}
-    iref_deck = folder / "iref.sp"
-    iref_deck.write_text(IREF_DECK.format(
-        **common, switch="30u", switch_end="30.005u", stop="60u", source_from="20u", source_to="29u",
-        sink_from="50u", sink_to="59u", vint_dc=vdd / 2))
     decks = []
     for value in steps:
         name = f"{value:+.0f}na".replace("+0na", "0na")
@@ -253,25 +249,25 @@ def main():
             breakpoints=breakpoint_sources(PERIOD / 2, PERIOD, reset_end)))
         decks.append((value, deck))
 
-    # run the decks side by side, one thread each
-    print(f"channel: {len(decks)} steps of {args.cycles} cycles and the DAC deck", flush=True)
+    # run the block decks of the model and the steps side by side, one thread each
+    import sndr  # imported here, because sndr imports this module
+    print(f"channel: {len(decks)} steps of {args.cycles} cycles and the model's block decks", flush=True)
     with ThreadPoolExecutor(max_workers=len(decks) + 1) as pool:
-        iref_job = pool.submit(run_deck, iref_deck)
+        model_job = pool.submit(sndr.model_parameters, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, folder,
+                                False, "channel")
         step_jobs = [(value, pool.submit(run_deck, deck)) for value, deck in decks]
         try:
-            iref_text, _ = iref_job.result()
+            params = model_job.result()[0]
             times = {}
             for value, job in step_jobs:
                 _, seconds = job.result()
                 times[value] = seconds
                 print(f"channel: step {value:+.0f} nA took {seconds:.0f} s", flush=True)
-        except RuntimeError as error:
+        except (RuntimeError, stico.ModelError) as error:
             sys.exit(f"channel: {error}")
 
     # measure
-    iref_source = -figure(iref_text, "iref_source_a")
-    iref_sink = figure(iref_text, "iref_sink_a")
-    cint = figure(iref_text, "cint_f")
+    iref_source, iref_sink, cint = params.iref_source, params.iref_sink, params.c_int
     iref = 0.5 * (iref_source + iref_sink)
     if not (2e-12 < cint < 8e-12 and 100e-9 < iref_source < 1e-6 and 100e-9 < iref_sink < 1e-6):
         sys.exit(f"channel: DAC deck gave Iref {iref_source:.3e} A and {iref_sink:.3e} A, C_INT {cint:.3e} F")
@@ -301,6 +297,19 @@ def main():
     print(f"sum_high_mv = {max(r['sum_max'] for r in results) * 1e3:.2f}")
     print(f"tau_d_ns = {np.median([r['delay'] for r in results]) * 1e9:.2f}")
     print(f"step_seconds = {max(times.values()):.0f}")
+
+    # run the noiseless model on the same inputs
+    worst = 0.0
+    for result in results:
+        model = stico.mean_current(params, result["input"], settle=args.settle, cycles=args.cycles)
+        error = (model - result["estimate"]) / iref * 100.0
+        worst = max(worst, abs(error))
+        print(f"channel: input {result['input'] * 1e9:+7.1f} nA  model {model * 1e9:+8.3f} nA  "
+              f"transistors {result['estimate'] * 1e9:+8.3f} nA  difference {error:+.4f}% FS")
+    print(f"channel: model with tau_D {params.tau_d * 1e9:.1f} ns, transition charge "
+          f"{params.charge_rise * 1e15:+.3f}/{params.charge_fall * 1e15:+.3f} fC, VINT range "
+          f"{params.range_low:+.3f} to {params.range_high:+.3f} V, from the block decks")
+    print(f"model_error_pct = {worst:.4f}")
 
 
 if __name__ == "__main__":

@@ -129,15 +129,12 @@ def revision():
         return "unknown"
 
 
-def main():
-    args = parse()
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr"):
+    """Run the block decks at one corner and return the model's parameters and the figures behind them.
 
-    # write the block decks
+    Without noise the noise deck is not run and the model is noiseless, as
+    the transient benches are.
+    """
     decks = {
         "iref": channel.IREF_DECK.format(
             header=header, netlist=netlist, vdd=vdd, switch="30u", switch_end="30.005u", stop="60u",
@@ -145,8 +142,9 @@ def main():
         "dac_step": block_deck("dac_step.sp", header, netlist),
         "comparator_tran": block_deck("comparator_tran.sp", header, netlist),
         "integrator_op": block_deck("integrator_op.sp", header, netlist),
-        "noise": block_deck("noise.sp", header, netlist, add_density_dump),
     }
+    if noise:
+        decks["noise"] = block_deck("noise.sp", header, netlist, add_density_dump)
     paths = {}
     for name, text in decks.items():
         if name == "iref":
@@ -155,51 +153,46 @@ def main():
         paths[name].write_text(text)
 
     # run them, two at a time on one thread each
-    print(f"sndr: corner {corner}, {len(paths)} block decks", flush=True)
+    print(f"{label}: {len(paths)} block decks for the model", flush=True)
     logs = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(channel.run_deck, path) for name, path in paths.items()}
-        try:
-            for name, job in jobs.items():
-                logs[name], seconds = job.result()
-                print(f"sndr: {name} took {seconds:.0f} s", flush=True)
-        except RuntimeError as error:
-            sys.exit(f"sndr: {error}")
+        for name, job in jobs.items():
+            logs[name], seconds = job.result()
+            print(f"{label}: {name} took {seconds:.0f} s", flush=True)
 
-    try:
-        # read the DAC currents and C_INT
-        iref_source = -channel.figure(logs["iref"], "iref_source_a")
-        iref_sink = channel.figure(logs["iref"], "iref_sink_a")
-        c_int = channel.figure(logs["iref"], "cint_f")
+    # read the DAC currents and C_INT
+    iref_source = -channel.figure(logs["iref"], "iref_source_a")
+    iref_sink = channel.figure(logs["iref"], "iref_sink_a")
+    c_int = channel.figure(logs["iref"], "cint_f")
 
-        # read the transition charges and the compliance currents
-        rises, falls = dac_edges(logs["dac_step"])
-        sources, sinks = compliance(logs["dac_step"])
+    # read the transition charges and the compliance currents
+    rises, falls = dac_edges(logs["dac_step"])
+    sources, sinks = compliance(logs["dac_step"])
 
-        # check the comparator's decisions
-        if channel.figure(logs["comparator_tran"], "decisions_ok") != 1:
-            raise RuntimeError("the comparator bench decided a 1 mV cycle wrongly")
-        tau_d = channel.figure(logs["comparator_tran"], "tau_d_ns") * 1e-9
-        tresolve = channel.figure(logs["comparator_tran"], "tresolve_ns") * 1e-9
+    # check the comparator's decisions
+    if channel.figure(logs["comparator_tran"], "decisions_ok") != 1:
+        raise RuntimeError("the comparator bench decided a 1 mV cycle wrongly")
+    tau_d = channel.figure(logs["comparator_tran"], "tau_d_ns") * 1e-9
+    tresolve = channel.figure(logs["comparator_tran"], "tresolve_ns") * 1e-9
 
-        # read the integrator's range and gain
-        vint_high = channel.figure(logs["integrator_op"], "vint_hi_v")
-        vint_low = channel.figure(logs["integrator_op"], "vint_lo_v")
-        gain_db = channel.figure(logs["integrator_op"], "gain_db_min")
+    # read the integrator's range and gain
+    vint_high = channel.figure(logs["integrator_op"], "vint_hi_v")
+    vint_low = channel.figure(logs["integrator_op"], "vint_lo_v")
+    gain_db = channel.figure(logs["integrator_op"], "gain_db_min")
 
-        # fit the noise densities
+    # fit the noise densities
+    white = flicker = sink_white = sink_flicker = 0.0
+    if noise:
         noise_total = channel.figure(logs["noise"], "inoise_pa") * 1e-12
         sink_total = channel.figure(logs["noise"], "dac_sink_pa") * 1e-12
         white, flicker = stico.fit_density(*read_density(folder / "density_both.txt"))
         sink_white, sink_flicker = stico.fit_density(*read_density(folder / "density_sink.txt"))
-    except RuntimeError as error:
-        sys.exit(f"sndr: {error}")
-
-    for label, fitted, total in (("both halves", stico.band_noise(white, flicker), noise_total),
-                                 ("sink half", stico.band_noise(sink_white, sink_flicker), sink_total)):
-        print(f"sndr: noise, {label}: fit {fitted * 1e12:.2f} pA against {total * 1e12:.2f} pA from .noise")
-        if abs(fitted - total) > NOISE_FIT_TOLERANCE * total:
-            sys.exit(f"sndr: the {label} density fit misses the deck's integrated noise")
+        for name, fitted, total in (("both halves", stico.band_noise(white, flicker), noise_total),
+                                    ("sink half", stico.band_noise(sink_white, sink_flicker), sink_total)):
+            print(f"{label}: noise, {name}: fit {fitted * 1e12:.2f} pA against {total * 1e12:.2f} pA from .noise")
+            if abs(fitted - total) > NOISE_FIT_TOLERANCE * total:
+                raise RuntimeError(f"the {name} density fit misses the deck's integrated noise")
 
     # The comparator bench proves only that 1 mV decides right, so the
     # model takes 1 mV of offset. The sink half's whole noise is taken as
@@ -216,7 +209,27 @@ def main():
     try:
         params = stico.Parameters.from_mapping(values)
     except stico.ModelError as error:
-        sys.exit(f"sndr: bad parameters from the block decks: {error}")
+        raise RuntimeError(f"bad parameters from the block decks: {error}") from None
+    details = {"rises": rises, "falls": falls, "sources": sources, "sinks": sinks, "tresolve": tresolve}
+    return params, values, details
+
+
+def main():
+    args = parse()
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    print(f"sndr: corner {corner}", flush=True)
+    try:
+        params, values, details = model_parameters(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, folder)
+    except RuntimeError as error:
+        sys.exit(f"sndr: {error}")
+    rises, falls = details["rises"], details["falls"]
+    sources, sinks = details["sources"], details["sinks"]
+    iref_source, iref_sink, c_int = params.iref_source, params.iref_sink, params.c_int
+    tau_d, tresolve, gain_db = params.tau_d, details["tresolve"], params.gain_db
+    white, flicker = params.noise_white, params.noise_flicker
 
     # print the parameters
     print(f"sndr: Iref source {iref_source * 1e9:.2f} nA, sink {iref_sink * 1e9:.2f} nA (iref); "

@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Conveyor phase margin and input noise plots"""
+
+# Generator of doc/conveyor_pm.png and doc/input_noise.png. It runs the
+# conveyor_stb and noise benches through signoff at each corner, then
+# reruns copies of their decks, one with a finer current sweep and one that
+# also writes the input-referred noise density:
+#   python3 doc/plot_blocks.py
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib import ticker  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow", "fast")
+CURRENTS = np.linspace(-250e-9, 250e-9, 11)
+SWEEP_LINE = "foreach current 0 250e-9 -250e-9"
+NOISE_LINE = "noise v(vint) iredox dec 20 1 1.5k 1"
+
+
+def bench_deck(bench, corner):
+    """Run one bench at one corner through signoff and return its deck."""
+    out = ROOT / "build" / "plots" / f"{bench}_{corner}"
+    print(f"plot_blocks: {bench} at {corner}", flush=True)
+    done = subprocess.run(["signoff", "sim", "signoff/stico.toml", bench, "--corner", corner, "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    deck = out / "spec" / bench / corner / "run.sp"
+    if done.returncode != 0 or not deck.exists():
+        sys.exit(f"plot_blocks: {bench} at {corner} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return deck
+
+
+def run_copy(deck, name, old, new):
+    """Run a copy of a deck with one line replaced and return its log."""
+    text = deck.read_text()
+    if old not in text:
+        sys.exit(f"plot_blocks: {deck} has no line '{old}'")
+    copy = deck.with_name(name)
+    copy.write_text(text.replace(old, new, 1))
+
+    # take the run's OSDI models along
+    init = deck.parents[3] / "spice" / ".spiceinit"
+    (deck.parent / ".spiceinit").write_text(init.read_text())
+    done = subprocess.run(["ngspice", "-b", copy.name], cwd=deck.parent, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    if done.returncode != 0 or "error" in log.lower():
+        sys.exit(f"plot_blocks: {copy} failed:\n{log[-2000:]}")
+    return log
+
+
+def margins(log):
+    """Phase margin at each swept current, in the order of the sweep."""
+    currents = [float(value) for value in re.findall(r"^conveyor_stb at (\S+) A: loop gain", log, re.M)]
+    values = [float(value) for value in re.findall(r"^pm_deg = (\S+)", log, re.M)]
+    if len(currents) != len(CURRENTS) or len(values) != len(CURRENTS):
+        sys.exit(f"plot_blocks: {len(values)} phase margins for {len(CURRENTS)} currents")
+    return np.array(currents), np.array(values)
+
+
+def density(path):
+    """Frequency and input-referred noise density from a wrdata file."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 2 or len(data) < 10:
+        sys.exit(f"plot_blocks: {path} holds no noise spectrum")
+    return data[:, 0], data[:, 1]
+
+
+def revision():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
+def main():
+    source = f"signoff sim at revision {revision()}, core extracted"
+    sweep = " ".join(f"{value:.4g}" for value in CURRENTS)
+    pm_figure, pm_axes = plt.subplots(figsize=(6, 3.5))
+    noise_figure, noise_axes = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+
+        # sweep the conveyor's input current
+        deck = bench_deck("conveyor_stb", corner)
+        currents, values = margins(run_copy(deck, "sweep.sp", SWEEP_LINE, f"foreach current {sweep}"))
+        order = np.argsort(currents)
+        pm_axes.plot(currents[order] * 1e9, values[order], marker="o", label=corner)
+        print(f"plot_blocks: conveyor PM at {corner} {values.min():.1f} to {values.max():.1f} deg", flush=True)
+
+        # write the noise density of the both-halves case
+        deck = bench_deck("noise", corner)
+        run_copy(deck, "density.sp", NOISE_LINE,
+                 NOISE_LINE + "\n  setplot previous\n  wrdata density_$case inoise_spectrum\n  setplot next")
+        frequency, value = density(deck.parent / "density_1")
+        noise_axes.loglog(frequency, value * 1e12, label=corner)
+
+    pm_axes.axhline(55, color="grey", linestyle="--", linewidth=0.8)
+    pm_axes.set_xlabel("input current (nA)")
+    pm_axes.set_ylabel("phase margin (deg)")
+    pm_axes.set_title(f"Conveyor phase margin (conveyor_stb)\n{source}", fontsize=10)
+    pm_axes.legend()
+    pm_axes.grid(alpha=0.3)
+    pm_figure.tight_layout()
+    pm_figure.savefig(ROOT / "doc" / "conveyor_pm.png", dpi=100)
+
+    noise_axes.set_xlabel("frequency (Hz)")
+    noise_axes.set_ylabel("input noise (pA/rtHz)")
+    noise_axes.set_title(f"Input-referred noise density, .noise estimate (noise)\n{source}", fontsize=10)
+    noise_axes.yaxis.set_major_formatter(ticker.ScalarFormatter())
+    noise_axes.yaxis.set_minor_formatter(ticker.NullFormatter())
+    noise_axes.legend()
+    noise_axes.grid(alpha=0.3, which="both")
+    noise_figure.tight_layout()
+    noise_figure.savefig(ROOT / "doc" / "input_noise.png", dpi=100)
+    print("plot_blocks: wrote doc/conveyor_pm.png and doc/input_noise.png")
+
+
+if __name__ == "__main__":
+    main()
