@@ -42,5 +42,11 @@ crossings: deps netlists
 signoff: netlists
 	signoff run signoff/stico.toml
 
+.PHONY: flow
+
+# place and route the decimator with the stock flow
+flow:
+	python3 flow/run.py
+
 clean:
 	rm -rf build
