@@ -8,17 +8,39 @@ NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all deps netlists layout test channel-tt crossings signoff clean
+STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
+STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+DECIMATOR_DIR := build/decimator
+
+.PHONY: all deps netlists layout test channel-tt crossings signoff clean decimator-netlist decimator-power
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) decimator-netlist
 
 # netlist one leaf
 $(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../$(NETLIST_DIR) $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+decimator-netlist: $(DECIMATOR_DIR)/stico_sinc2.spice
+
+# synthesise the decimator on the kit's typical cells
+$(DECIMATOR_DIR)/stico_sinc2.json: rtl/stico_sinc2.sv
+	@mkdir -p $(DECIMATOR_DIR)
+	yosys -q -l $(DECIMATOR_DIR)/synth.log -p "read_liberty -lib $(STDCELL_LIB); read_slang $<; synth -top stico_sinc2 -flatten; \
+		dfflibmap -liberty $(STDCELL_LIB); abc -liberty $(STDCELL_LIB); opt_clean -purge; \
+		hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+		check -assert; stat -liberty $(STDCELL_LIB); write_json $@"
+
+# write it as a subcircuit of the kit's transistor-level cells
+$(DECIMATOR_DIR)/stico_sinc2.spice: $(DECIMATOR_DIR)/stico_sinc2.json benches/decimator_netlist.py
+	python3 benches/decimator_netlist.py $< $(STDCELL_SPICE) $@
+
+decimator-power: decimator-netlist
+	signoff sim signoff/stico.toml decimator_power --corner tt --out build/signoff/decimator_power
 
 layout: build/layout/stico_core.gds
 
