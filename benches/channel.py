@@ -148,11 +148,11 @@ def parse():
     return parser.parse_args()
 
 
-def environment():
+def environment(bench="channel"):
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        sys.exit(f"channel: not run by signoff, {', '.join(missing)} unset")
+        sys.exit(f"{bench}: not run by signoff, {', '.join(missing)} unset")
     return {name: os.environ[name] for name in names}
 
 

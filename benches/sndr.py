@@ -53,14 +53,6 @@ def parse():
     return parser.parse_args()
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"sndr: not run by signoff, {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
-
-
 def block_deck(source, header, netlist, edit=None):
     """A block bench deck with the corner's header and netlist included after its title."""
     lines = (ROOT / "benches" / source).read_text().splitlines()
@@ -216,7 +208,7 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr"):
 
 def main():
     args = parse()
-    env = environment()
+    env = channel.environment("sndr")
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")

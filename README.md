@@ -166,7 +166,7 @@ integrator loop on the extracted core at every corner. In
 `signoff/stico.toml` the core has its `layout`, so every bench of the
 channel simulates the extracted core (capacitance only), while the bias,
 conveyor and comparator are still simulated from their schematics. The
-plot is made by `layout/plot_core.py`.
+plot is made by `layout/plot_layout.py`.
 
 ## The loop model
 
