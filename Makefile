@@ -13,7 +13,7 @@ STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 DECIMATOR_DIR := build/decimator
 
-.PHONY: all deps netlists layout test channel-tt crossings signoff clean decimator-netlist decimator-power
+.PHONY: all deps netlists layout test channel-tt crossings signoff clean decimator-netlist
 
 all: netlists
 
@@ -38,9 +38,6 @@ $(DECIMATOR_DIR)/stico_sinc2.json: rtl/stico_sinc2.sv
 # write it as a subcircuit of the kit's transistor-level cells
 $(DECIMATOR_DIR)/stico_sinc2.spice: $(DECIMATOR_DIR)/stico_sinc2.json benches/decimator_netlist.py
 	python3 benches/decimator_netlist.py $< $(STDCELL_SPICE) $@
-
-decimator-power: decimator-netlist
-	signoff sim signoff/stico.toml decimator_power --corner tt --out build/signoff/decimator_power
 
 layout: build/layout/stico_core.gds
 

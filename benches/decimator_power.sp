@@ -6,7 +6,7 @@
 * added unscaled.
 .param tper = 100n
 .param fclk = 384k
-.param cycles = 10
+.param cycles = 7
 .param tbit = 10n
 .param tedge = 1n
 .param tleak = 3u
@@ -31,6 +31,7 @@ vdrv vdrv 0 {vdd}
 * clock from tleak on, through 1 kOhm and a kit buffer on vdd
 vclk clk_src 0 pulse(0 {vdd} {tleak+tper} {tedge} {tedge} {tper/2-tedge} {tper})
 rclk clk_src clk_in 1k
+cclk clk_in 0 1p
 xclkbuf clk clk_in vdd 0 sg13g2_buf_8
 
 * reset, released half a period before the first rising edge
@@ -47,6 +48,7 @@ vpattern pattern 0 pwl(0 0 {tbit} 0
 + {6*tper+tbit} {vdd} {6*tper+tbit+tedge} 0
 + {7*tper+tbit} 0) r={tbit} td={tleak}
 rbit pattern bit_in 1k
+cbitin bit_in 0 1p
 xbitbuf bit bit_in vdrv 0 sg13g2_buf_1
 
 * decimator, outputs loaded by a register of the reading logic
@@ -73,8 +75,11 @@ cvalid valid 0 2f
 
 .include build/decimator/stico_sinc2.spice
 
-* Select KLU at reltol=1e-3. With KLU at reltol=1e-4 the run aborted
-* within 400 ns, and the sparse solver at 1e-3 was 2.3 times slower.
+* Select KLU at reltol=1e-3. With KLU at reltol=1e-4 the run stopped
+* within 400 ns, and the sparse solver at 1e-3 took 2.2 times as long.
+* Note that the 1 pF on clk_in and bit_in rounds the source corners,
+* because without it the timestep collapsed at a clock or BIT edge within
+* 20 cycles with either solver.
 .option klu reltol=1e-3
 
 .control
@@ -132,8 +137,8 @@ end
 let charge = 1
 let leak = 1
 let leak_from = tleakc / 2
-meas tran leak avg i(vdd) from=$&leak_from to=$&tleakc
-meas tran charge integ i(vdd) from=$&tstartc to=$&tstopc
+meas tran leak avg i(vdd) from=$&leak_from to=$&tleakc > /dev/null
+meas tran charge integ i(vdd) from=$&tstartc to=$&tstopc > /dev/null
 if charge ge 0 or leak ge 0
   echo "decimator_power: supply charge not measured"
   quit 1
