@@ -34,8 +34,8 @@ integrator swings only about two packets and never needs a range switch.
 
 The mean input current over N cycles is Iref times the difference of ones
 and zeros divided by N, plus the change of charge on C_INT over the same
-cycles. CODE[15:0] and VALID come from the sinc2 decimator, which is not
-built yet.
+cycles. CODE[15:0] and VALID come from the sinc2 decimator described
+below.
 
 ## Blocks
 
@@ -163,6 +163,72 @@ integrator loop on the extracted core at every corner. In
 channel simulates the extracted core (capacitance only), while the bias,
 conveyor and comparator are still simulated from their schematics. The
 plot is made by `layout/plot_core.py`.
+
+## Decimator
+
+The sinc2 decimator by 128, `stico_sinc2` in `rtl/stico_sinc2.sv`, turns
+BIT into a 16-bit code at 3 kHz. At every CLK rising edge BIT is added to
+the first accumulator as +1 (high) or -1 (low), and the first
+accumulator's new value is added to the second. Both wrap at 16 bits. At
+the 128th edge of a frame two combs take the differences of the second
+accumulator over the last two frames, and the result is written to CODE.
+A constant 1 gives +16384 and a constant 0 gives -16384.
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | the modulator clock, BIT is sampled on its rising edge |
+| RST_N | in | asynchronous clear, asserted low |
+| BIT | in | modulator bit |
+| CODE[15:0] | out | two's complement code, held between strobes |
+| VALID | out | high for one CLK period when CODE is new |
+
+After reset the first frame fills only half of the sinc2 window (8256 for
+a constant 1), so VALID stays low until the end of the second frame. CODE
+and VALID are cleared while RST_N is low.
+
+`model/decimator.py` is the bit-true reference, and
+`tests/test_decimator_model.py` checks it against a direct convolution
+with the triangular window. `benches/decimator.py` runs two cocotb
+modules in Icarus, each in its own simulation:
+
+| module | checks | figures |
+|---|---|---|
+| `sinc2_bench` | every word against the model, over random bits (fixed seed), a first-order sine, all ones, all zeros, alternating bits and steps between them placed off the frame edges | model_mismatches, missing_words, extra_words |
+| `sinc2_reset` | outputs at power-up with BIT undriven, after a mid-frame reset with BIT unknown, after a reset pulse shorter than a period, and after a reset on the VALID strobe; the first flagged word of a constant input must equal the settled word | unknown_outputs, reset_word_errors |
+
+`failures` is the sum of the word errors of both modules. A missing tool,
+a build error or a test that stops early makes the bench exit non-zero
+without figures. Run it on its own with
+
+    python3 benches/decimator.py
+
+or through `signoff sim signoff/stico.toml decimator --corner tt`.
+
+`make decimator-netlist` synthesises the RTL with Yosys onto the kit's
+typical sg13g2_stdcell Liberty and writes `build/decimator/stico_sinc2.spice`,
+a subcircuit of the kit's transistor-level cells with estimated wire loads
+(`benches/decimator_netlist.py`). `make decimator-power` runs
+`benches/decimator_power.sp` on it through signoff.
+The synthesised decimator holds 475 kit cells (89 flip-flops, about 5,500
+transistors). The power deck clocks it at 10 MHz through a kit buffer on
+its own supply, on the pattern 1101010 (+1/7 of full scale), and measures
+the supply charge over 7 cycles, exactly one period of the pattern. It
+prints the energy per cycle and `decimator_uw`, the dynamic energy scaled
+to 384 kHz plus the leakage measured in reset before the clock starts.
+The scaling assumes that the energy per cycle does not depend on the clock
+rate, which holds while every edge settles within the period.
+
+| figure (tt, transistor-level kit cells, estimated wire loads) | value |
+|---|---|
+| energy per cycle, dynamic | 5.38 pJ |
+| leakage | 98 nW |
+| decimator_uw, scaled to 384 kHz | 2.17 uW |
+| ngspice run, one thread | 5 min 28 s for 7 cycles (`make decimator-power`) |
+
+Each ngspice timepoint costs about 0.2 s on this netlist, so one frame of
+128 cycles (the plan) would take well over an hour. The figure does not
+yet enter `power.total_uw`, because the `power` bench runs the channel
+alone.
 
 ## Set-up and use
 
