@@ -209,6 +209,7 @@ typical sg13g2_stdcell Liberty and writes `build/decimator/stico_sinc2.spice`,
 a subcircuit of the kit's transistor-level cells with estimated wire loads
 (`benches/decimator_netlist.py`). `make decimator-power` runs
 `benches/decimator_power.sp` on it through signoff.
+
 The synthesised decimator holds 475 kit cells (89 flip-flops, about 5,500
 transistors). The power deck clocks it at 10 MHz through a kit buffer on
 its own supply, on the pattern 1101010 (+1/7 of full scale), and measures
@@ -225,8 +226,8 @@ rate, which holds while every edge settles within the period.
 | decimator_uw, scaled to 384 kHz | 2.17 uW |
 | ngspice run, one thread | 5 min 28 s for 7 cycles (`make decimator-power`) |
 
-Each ngspice timepoint costs about 0.2 s on this netlist, so one frame of
-128 cycles (the plan) would take well over an hour. The figure does not
+Each ngspice timepoint costs about 0.2 s on this netlist, so a whole frame
+of 128 cycles would take well over an hour on one thread. The figure does not
 yet enter `power.total_uw`, because the `power` bench runs the channel
 alone.
 
