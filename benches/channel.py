@@ -183,7 +183,9 @@ def run_deck(path):
     finally:
         slot.close()
     output = log.read_text(errors="replace")
-    bad = [line for line in output.splitlines() if any(word in line.lower() for word in ERROR_WORDS)]
+    # a singular matrix that gmin stepping recovers is only a warning
+    bad = [line for line in output.splitlines() if any(word in line.lower() for word in ERROR_WORDS)
+           and not line.startswith("Warning: singular matrix")]
     if done.returncode != 0 or bad:
         raise RuntimeError(f"{path.name} failed (exit {done.returncode}): {' | '.join(bad[:2])}")
     return output, time.monotonic() - started
