@@ -21,6 +21,16 @@ RESET_CYCLES = 4
 ERROR_WORDS = ("error", "timestep too small", "singular matrix", "aborted", "no such vector")
 
 
+# Solver settings of the step decks, the same at every corner. reltol=1e-5
+# ran every typical and fast step of the first channel where 1e-4 stopped
+# about half of them, and the breakpoint sources in each step deck carry
+# the switching events that still stopped it (see breakpoint_sources).
+# Leaner breakpoints at reltol=1e-4 stopped a slow and a fast 256-cycle
+# step in CI, so the step decks keep this setting. A stopped run fails the
+# bench and is never retried. The 1 TOhm shunt on every node leaks 0.4 pA
+# from SUM, far below the limits.
+SOLVER_OPTIONS = "rshunt=1e12 reltol=1e-5"
+
 STEP_DECK = """* channel step {name}
 .include {header}
 .include {netlist}
@@ -53,6 +63,9 @@ cbit bit 0 50f
 
 * timestep breakpoints through the clocked events of every cycle
 {breakpoints}
+
+* solver settings, written by the bench
+.option {options}
 
 .save v(clk) v(rst_n) v(we) v(bit) v(xch.vint) v(xch.sum) v(xch.vsum) v(xch.d) i(vdd)
 .control
@@ -109,27 +122,33 @@ echo "cint_f = $&cint"
 
 
 def breakpoint_sources(half, period, reset_end):
-    """Unloaded sources whose corners hold the timestep short at every clocked event.
+    """Unloaded pulse sources whose corners hold the timestep short at every clocked event.
 
     PSP has no voltage limiting, so Newton diverges to NaN when one step
     spans the StrongARM's regeneration or the delay cell and flip-flop
     switching on the slow RC edge, and ngspice retries from that NaN
     iterate until 'timestep too small'. ngspice cuts the step to a tenth of
-    the gap at each source corner, so each clock edge gets a repeating
-    staircase with a corner every 2 ns for 10 ns, and every 4 ns from 20
-    to 140 ns, where the delayed clock switches at every corner. A 0.5 ns
-    staircase covers the first 20 ns of the reset release. With corners
-    every 10 ns over the delayed-clock window, two of four slow 92-cycle
-    steps stopped 81 to 83 ns after a CLK rise.
+    the gap at each source corner. Ten 1 ns pulses cover the regeneration
+    in the first 10 ns after CLK rises, ten more the StrongARM's precharge
+    after CLK falls, six 20 ns pulses cover the delayed-clock edges from
+    20 to 140 ns after each CLK edge, at every corner, and a 0.5 ns
+    staircase covers the first 20 ns of the reset release.
     """
     lines = []
 
-    # staircases after the CLK rise and after the CLK fall
-    steps = [number * 2e-9 for number in range(6)] + [20e-9 + number * 4e-9 for number in range(31)]
-    for edge, name in ((half, "brise"), (period, "bfall")):
-        corners = " ".join(f"{time:.6e} {number % 2}" for number, time in enumerate(steps))
-        lines.append(f"v{name} {name} 0 pwl({corners} {period:.6e} 0) r=0 td={edge:.6e}")
-        lines.append(f"r{name} {name} 0 1meg")
+    # regeneration after the CLK rise, and precharge after the CLK fall
+    for edge, name in ((half, "br"), (period, "bq")):
+        for number in range(10):
+            start = edge + number * 1e-9
+            lines.append(f"v{name}{number} {name}{number} 0 pulse(0 1 {start:.6e} 0.2n 0.2n 0.3n {period})")
+            lines.append(f"r{name}{number} {name}{number} 0 1meg")
+
+    # delayed-clock edges after the CLK rise and fall
+    for edge, name in ((half, "bp"), (period, "bf")):
+        for number in range(6):
+            start = edge + 20e-9 + number * 20e-9
+            lines.append(f"v{name}{number} {name}{number} 0 pulse(0 1 {start:.6e} 1n 1n 8n {period})")
+            lines.append(f"r{name}{number} {name}{number} 0 1meg")
 
     # reset release
     corners = " ".join(f"{reset_end + number * 0.5e-9:.6e} {number % 2}" for number in range(41))
@@ -144,7 +163,8 @@ def parse():
     parser.add_argument("--cycles", type=int, default=256)
     parser.add_argument("--settle", type=int, default=32)
     parser.add_argument("--vset", type=float, default=0.80, help="WE potential in V")
-    parser.add_argument("--max-step", default="50n")
+    parser.add_argument("--max-step", default="20n")
+    parser.add_argument("--no-model", action="store_true", help="run the DAC deck alone, without the model")
     return parser.parse_args()
 
 
@@ -247,19 +267,27 @@ def main():
         deck.write_text(STEP_DECK.format(
             **common, name=name, vset=args.vset, input=f"{value}n", half=PERIOD / 2, high=PERIOD / 2 - 5e-9,
             period=PERIOD, reset_end=reset_end, reset_rise=reset_end + 5e-9, stop=stop,
-            max_step=args.max_step, data=deck.with_suffix(".txt").name,
+            max_step=args.max_step, data=deck.with_suffix(".txt").name, options=SOLVER_OPTIONS,
             breakpoints=breakpoint_sources(PERIOD / 2, PERIOD, reset_end)))
         decks.append((value, deck))
 
-    # run the block decks of the model and the steps side by side, one thread each
+    # run the block decks of the model, or the DAC deck alone, beside the steps, one thread each
     import sndr  # imported here, because sndr imports this module
-    print(f"channel: {len(decks)} steps of {args.cycles} cycles and the model's block decks", flush=True)
+    print(f"channel: {len(decks)} steps of {args.cycles} cycles and the "
+          f"{'DAC deck' if args.no_model else 'block decks of the model'}", flush=True)
     with ThreadPoolExecutor(max_workers=len(decks) + 1) as pool:
-        model_job = pool.submit(sndr.model_parameters, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, folder,
-                                False, "channel")
+        if args.no_model:
+            iref_deck = folder / "iref.sp"
+            iref_deck.write_text(IREF_DECK.format(
+                **common, switch="30u", switch_end="30.005u", stop="60u", source_from="20u", source_to="29u",
+                sink_from="50u", sink_to="59u", vint_dc=vdd / 2))
+            block_job = pool.submit(run_deck, iref_deck)
+        else:
+            block_job = pool.submit(sndr.model_parameters, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd,
+                                    folder, False, "channel")
         step_jobs = [(value, pool.submit(run_deck, deck)) for value, deck in decks]
         try:
-            params = model_job.result()[0]
+            block = block_job.result()
             times = {}
             for value, job in step_jobs:
                 _, seconds = job.result()
@@ -269,7 +297,14 @@ def main():
             sys.exit(f"channel: {error}")
 
     # measure
-    iref_source, iref_sink, cint = params.iref_source, params.iref_sink, params.c_int
+    if args.no_model:
+        params = None
+        iref_source = -figure(block[0], "iref_source_a")
+        iref_sink = figure(block[0], "iref_sink_a")
+        cint = figure(block[0], "cint_f")
+    else:
+        params = block[0]
+        iref_source, iref_sink, cint = params.iref_source, params.iref_sink, params.c_int
     iref = 0.5 * (iref_source + iref_sink)
     if not (2e-12 < cint < 8e-12 and 100e-9 < iref_source < 1e-6 and 100e-9 < iref_sink < 1e-6):
         sys.exit(f"channel: DAC deck gave Iref {iref_source:.3e} A and {iref_sink:.3e} A, C_INT {cint:.3e} F")
@@ -301,6 +336,8 @@ def main():
     print(f"step_seconds = {max(times.values()):.0f}")
 
     # run the noiseless model on the same inputs
+    if params is None:
+        return
     worst = 0.0
     for result in results:
         model = stico.mean_current(params, result["input"], settle=args.settle, cycles=args.cycles)

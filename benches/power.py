@@ -25,7 +25,7 @@ def analog_deck(env, folder, vdd):
         header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd, name="0na",
         vset=0.80, input="0n", half=channel.PERIOD / 2, high=channel.PERIOD / 2 - 5e-9, period=channel.PERIOD,
         reset_end=reset_end, reset_rise=reset_end + 5e-9, stop=reset_end + (CYCLES + 1) * channel.PERIOD,
-        max_step="50n", data="analog.txt",
+        max_step="20n", data="analog.txt", options=channel.SOLVER_OPTIONS,
         breakpoints=channel.breakpoint_sources(channel.PERIOD / 2, channel.PERIOD, reset_end)))
     return deck, reset_end
 

@@ -2,9 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and calculation. Each
-finding below names the test or run that now covers it. Where that run
-belongs to a part that is not built yet, the row says so, and the part is
-listed in ``signoff/pending``.
+finding below names the test or run that now covers it.
 
 Findings on the plan
 --------------------
@@ -61,8 +59,9 @@ Findings on the plan
      - ``channel`` at the fast corner with +-250 nA prints the VINT and SUM
        excursions. In the first CI run VINT spanned 0.23 to 1.12 V and SUM
        0.30 to 0.53 V there. At -250 nA SUM dips briefly to 0.114 V below
-       VSUM, 14 mV past its window, and the gain error is still 0.22% FS. The ff, 85 C, 1.08 V crossing was run only on the integrator
-       bench (range VTH -0.31/+0.33 V) and is listed in ``signoff/pending``.
+       VSUM, 14 mV past its window, and the gain error is still 0.22% FS. The ff, 85 C, 1.08 V crossing was
+       run on the integrator bench (range VTH -0.31/+0.33 V) and is in
+       ``doc/crossings.rst``.
    * - 5
      - With I_B following Iref, the pass device carries about 90 nA at
        -250 nA and low Iref, and phase margin falls to 51 to 55 deg.
@@ -75,8 +74,11 @@ Findings on the plan
      - serious
      - The analog channel runs 32 cycles, and the decimator runs alone for
        one frame.
-     - ``power`` prints ``analog_uw`` from 32 cycles. The decimator half is
-       not built yet (pending ``decimator``).
+     - ``power`` runs 32 channel cycles and, beside them, the synthesised
+       decimator alone on the kit's transistor-level cells. That run covers
+       7 cycles at 10 MHz (one period of its bit pattern), not a whole
+       frame, and its energy per cycle is scaled to 384 kHz. It takes about
+       5.5 min on one thread.
    * - 7
      - 21 channel runs and 54 mismatch runs at 5 min each fill the CI aim.
      - moderate
@@ -89,7 +91,9 @@ Findings on the plan
        and is flagged valid.
      - moderate
      - VALID stays low until the first full word.
-     - Not built yet (pending ``decimator``).
+     - The reset test of the ``decimator`` bench (``sinc2_reset`` in
+       Icarus) checks that the first flagged word of a constant input
+       equals the settled word, and counts unknown outputs after reset.
    * - 9
      - The SNDR budget used 230 pA of in-band loop noise where the ideal
        loop leaves about 110 pA.
@@ -198,7 +202,13 @@ Review of the first channel
    * - 15
      - A channel step costs about 16 CPU-minutes against 3.
      - moderate
-     - Not met. The faster settings stop more often (finding 12).
+     - Not met. With breakpoint staircases at every clocked event, one
+       solver setting (gear, reltol=1e-4, 50 ns maximum step) runs the
+       slow corner, and a step costs about half of what it did. The
+       device evaluations of about 250 PSP devices and kit cells take
+       88% of the time, and the clocked events alone need about 450
+       timepoints a cycle, so 3 minutes is out of reach at transistor
+       level.
      - ``step_seconds`` printed by ``channel``, and the CI time in the
        README.
 

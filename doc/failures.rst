@@ -217,6 +217,24 @@ Slow-corner stops at the CLK rise, the delayed-clock fall and reset
    A 1 fF ``cshunt`` on every node did not help, because a comparator
    replay still stopped at a CLK rise.
 
+Channel steps too slow for CI
+   The CI run of the drawn core stopped on signoff's 100-minute limit for
+   the slow channel bench, with one of its seven steps done. An ngspice
+   profile of a 28-cycle tt step (``rusage``) put 88% of the time in
+   device evaluation, at about 1.4 ms per Newton iteration, and about 1150
+   timepoints a cycle, half of them forced by the 1 ns breakpoint pulses,
+   whose corners came every 0.2 to 0.3 ns. Without any breakpoints the
+   same step needed about 590 timepoints a cycle, most of them at the
+   clocked events themselves. reltol=1e-4 gave the same mean current as
+   1e-5 to 0.001 nA with a quarter fewer iterations, and a larger maximum
+   step saved little. The breakpoints are now one repeating staircase per
+   clock edge, with a corner every 2 ns for 10 ns and every 4 ns from 20
+   to 140 ns, at gear and reltol=1e-4 with a 50 ns maximum step. With
+   corners every 10 ns over the delayed-clock window, two of four slow
+   92-cycle steps stopped 81 to 83 ns after a CLK rise, where the slow
+   corner's delayed clock switches. With 4 ns they ran, and gave the same
+   figures as reltol=1e-5 to 0.004 nA.
+
 Reset released on a clock edge
    The first channel decks released RST_N on a falling CLK edge, so two
    events shared one breakpoint. Reset now ends a quarter period later,
@@ -254,3 +272,29 @@ Switch drivers far from the switches
    RST_N make the long run. The transition charge is 1.01 fC at tt. A
    shield beside cn was tried and raised it to 1.3 fC, because it loads
    that node.
+
+Decimator
+---------
+
+Timestep collapse at the source edges of the synthesised decimator
+   The decimator's transistor-level run for the power bench stopped with
+   'timestep too small' at a clock or BIT edge within 1 to 24 cycles,
+   with KLU or the default solver, at reltol from 1e-4 to 5e-3, at
+   first-order gear or trap, and with or without a kit gate on the
+   clock. The node named was always the input of a kit cell driven
+   straight from an ideal source, and a timepoint took 13 to 17 Newton
+   iterations. CLK and BIT now reach the decimator through 1 kOhm and
+   1 pF, the clock runs free and leakage is measured in reset before it
+   starts. A timepoint then takes about 6 iterations and the run ends,
+   with KLU at reltol=1e-3, which is the deck's own solver setting.
+
+Zero clock period in synthesis
+   The first SDC of the flow set the period through a variable that the
+   platform does not read, so the synthesis optimiser got a period of 0.
+   The SDC now names it ``clk_period``.
+
+Hold buffers beyond need
+   A hold margin of 0.15 ns in the flow added 59 buffers (8% of the area)
+   where hold already held at +0.069 ns. A margin of 0.1 ns adds 31, and
+   leaves +0.092 ns after routing.
+

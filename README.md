@@ -312,41 +312,51 @@ the channel's setting stopped within 400 ns on this netlist.
 ## Set-up and use
 
 The required tools are ngspice, xschem, KLayout with its Python module,
-Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT`, GNU make and
-Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the list in `signoff/pending`.
+Magic and Netgen, Yosys with its built-in `read_slang`, Icarus Verilog,
+OpenROAD with the OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2
+kit under `PDK_ROOT`, GNU make, Python 3 with the pinned packages in
+`requirements.txt` (cocotb among them), and `signoff`, the project's
+sign-off command. The last line of `signoff` is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the list in `signoff/pending`.
 
-Run the whole channel at the typical corner:
+On a fresh machine, two commands do all the set-up. The first runs the
+main job: it installs what is missing, builds the netlists, the drawn core
+and the decimator netlist, runs the tests, prints `signoff/pending`, and
+runs `signoff run` on `signoff/stico_core.toml` and then on
+`signoff/stico.toml`, on every bench and corner:
 
-    make channel-tt
+    bash .ci/run
 
-Run the SNDR bench at the slow corner, and draw its plots:
-
-    signoff sim signoff/stico.toml sndr --corner slow --out build/signoff/sndr_slow
-    python3 doc/plot_sndr.py build/signoff/sndr_slow/spec/sndr/slow
-
-Run the tests:
+The second installs the Python packages, builds the netlists and runs the
+tests:
 
     make test
 
-`bash .ci/run` builds the netlists, runs the tests, prints `signoff/pending`,
-draws the core, and runs `signoff run` on `signoff/stico_core.toml` and
-then on `signoff/stico.toml`, on every bench and corner.
-`signoff sim signoff/stico.toml BENCH --corner tt` runs one bench while you
-design. `make crossings` runs the block benches at the crossings of process,
-supply, temperature and passives that the CI corners do not cover, and
-writes its runs to `build/crossings/`.
+While you design, `signoff sim signoff/stico.toml BENCH --corner tt` runs
+one bench, and `make channel-tt` runs the whole channel at the typical
+corner. `make flow` places and routes the decimator. `make crossings` runs
+the block benches at the crossings of process, supply, temperature and
+passives that the CI corners do not cover, and writes its runs to
+`build/crossings/`.
 
 The benches are in `benches/`. `channel.py` runs the channel steps as
-parallel ngspice processes, one thread each, and `model/meas.py` holds its
-measurement, which `tests/test_meas.py` checks on ideal bitstreams and on
-bad input. After each `noise` run, `noise_rank.py` prints the largest device
+parallel ngspice processes, one thread each, beside the block decks that
+give the model its parameters, and `model/meas.py` holds its measurement,
+which `tests/test_meas.py` checks on ideal bitstreams and on bad input.
+After each `noise` run, `noise_rank.py` prints the largest device
 contributions and each block's share, input-referred, to the run's
 `post.log`.
+
+The plots in `doc/` come from committed generators:
+`doc/plot_sndr.py` (SNDR curve and spectrum, from an `sndr` run),
+`doc/plot_blocks.py` (conveyor phase margin against input current, and
+input noise density), `doc/plot_channel.py` (channel waveform) and
+`layout/plot_layout.py` (the core and the routed decimator).
 
 ## Documents
 
 - `doc/design_review.rst`: faults found in the plan, and the run that covers each
 - `doc/failures.rst`: design failures met, with cause and fix
 - `doc/crossings.rst`: the block benches at the crossings
+- `doc/datasheet.md`: the datasheet, with every row's figure, source and run

@@ -52,3 +52,13 @@ Iref.
 Keep test tones below 600 Hz, because sinc2 droops by 7.8 dB at 1.5 kHz.
 
 ## Results
+
+The table gives each row of the specification with its limit and its
+figures at the three corners of the CI run, each named by its source:
+*extracted* for the channel with the drawn core (integrator, C_INT and DAC)
+extracted from its layout, capacitance only, and the bias, conveyor and
+comparator from their schematics; *model* for the loop model with its
+parameters from block simulations at that corner; *logic* for the
+decimator in Icarus; *flow* for the OpenROAD flow. The corners are tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast
+(ff, 1.32 V, 85 C, best-case passives).
