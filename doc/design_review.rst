@@ -202,13 +202,11 @@ Review of the first channel
    * - 15
      - A channel step costs about 16 CPU-minutes against 3.
      - moderate
-     - Not met. With breakpoint staircases at every clocked event, one
-       solver setting (gear, reltol=1e-4, 50 ns maximum step) runs the
-       slow corner, and a step costs about half of what it did. The
-       device evaluations of about 250 PSP devices and kit cells take
-       88% of the time, and the clocked events alone need about 450
-       timepoints a cycle, so 3 minutes is out of reach at transistor
-       level.
+     - Not met. About 88% of the time is device evaluation of about 250
+       PSP devices and kit cells, and the clocked events alone need about
+       450 timepoints a cycle. Leaner breakpoints at reltol=1e-4 halved
+       the step time but stopped two of 21 steps in CI, so the proven
+       setting stays (``doc/failures.rst``).
      - ``step_seconds`` printed by ``channel``, and the CI time in the
        README.
 

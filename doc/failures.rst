@@ -227,13 +227,20 @@ Channel steps too slow for CI
    same step needed about 590 timepoints a cycle, most of them at the
    clocked events themselves. reltol=1e-4 gave the same mean current as
    1e-5 to 0.001 nA with a quarter fewer iterations, and a larger maximum
-   step saved little. The breakpoints are now one repeating staircase per
-   clock edge, with a corner every 2 ns for 10 ns and every 4 ns from 20
-   to 140 ns, at gear and reltol=1e-4 with a 50 ns maximum step. With
-   corners every 10 ns over the delayed-clock window, two of four slow
-   92-cycle steps stopped 81 to 83 ns after a CLK rise, where the slow
-   corner's delayed clock switches. With 4 ns they ran, and gave the same
-   figures as reltol=1e-5 to 0.004 nA.
+   step saved little. Leaner breakpoints (one staircase per clock edge,
+   a corner every 2 ns for 10 ns and every 4 ns from 20 to 140 ns) at
+   reltol=1e-4 and a 50 ns maximum step ran three slow 92-cycle steps and
+   cut a step to about 1100 s with eight runs on eight cores. In the next
+   CI run, though, the slow -200 nA step stopped 3 ns after a CLK fall in
+   cycle 228, and the fast +250 nA step 33 ns after a CLK rise in cycle
+   287, where the fast corner's delayed clock switches between two
+   corners 4 ns apart. Corners every 0.5 ns after each edge ran the slow
+   step to the end, but no setting of that kind had run every corner, so
+   the channel went back to the pulses and reltol=1e-5 with which every
+   step of the earlier runs had ended. The benches that do not compare
+   with the model (mismatch and the VSET runs) now run only the DAC deck
+   beside their steps, and the channel benches get 200 minutes, because
+   their steps wait for a free ngspice slot.
 
 Reset released on a clock edge
    The first channel decks released RST_N on a falling CLK edge, so two

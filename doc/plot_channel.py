@@ -2,7 +2,7 @@
 """Channel waveform plot"""
 
 # Generator of doc/channel_200na.png, from the +200 nA step of a channel run:
-#   python3 doc/plot_channel.py build/signoff/stico.sim.channel/spec/channel/tt/step_+200na.txt
+#   python3 doc/plot_channel.py build/signoff/stico/spec/channel/tt/step_+200na.txt "CI run of revision REV"
 
 import sys
 from pathlib import Path
@@ -21,8 +21,8 @@ CYCLES = 8
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: plot_channel.py STEP_DATA")
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_channel.py STEP_DATA RUN")
     time, signals = meas.read_wrdata(sys.argv[1], NAMES)
     clock = meas.crossings(time, signals["v(clk)"], 0.6, rising=True)
     start, stop = clock[FIRST_CYCLE], clock[FIRST_CYCLE + CYCLES]
@@ -42,7 +42,7 @@ def main():
     axes[2].plot(micro, (signals["v(we)"][window] - 0.8) * 1e3, color="tab:red")
     axes[2].set_ylabel("WE - VSET (mV)")
     axes[2].set_xlabel("time from clock edge %d (us)" % FIRST_CYCLE)
-    figure.suptitle("Channel at +200 nA, schematic, typical corner")
+    figure.suptitle(f"Channel at +200 nA, typical corner, core extracted\n{sys.argv[2]}", fontsize=10)
     figure.tight_layout()
     output = Path(__file__).resolve().parent / "channel_200na.png"
     figure.savefig(output, dpi=80)

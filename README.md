@@ -56,93 +56,82 @@ estimated wire loads on WE, SUM, VINT, CLK and D.
 
 The integrator and the DAC are simulated from their extracted layout
 (capacitance only), and the bias, conveyor and comparator from their
-schematics. The figures come from these runs of the current netlists:
+schematics. The SNDR rows come from the loop model, with its parameters
+from the block benches at that corner. The figures come from these runs:
 
 | run | what |
 |---|---|
-| A | `.ci/run` on a clean clone of revision 861ab7d, which this table follows in docs only. It had not finished when the table was written: the fast channel, the block benches and the first mismatch sample are in |
-| B | `signoff run signoff/stico_core.toml` in run A: SIGNOFF PASS |
-| C | `signoff sim signoff/stico.toml channel_vset_low channel_vset_high --corner slow`, 3 steps of 64 cycles each |
-| D | `benches/channel.py --steps 0,137,-61 --cycles 64 --settle 16` at slow and at tt, inputs that the bench does not use |
+| A | `.ci/run` on a clean clone of revision 0b7a0ad with an empty HOME. `signoff/stico_core.toml` gave SIGNOFF PASS and `signoff/stico.toml` SIGNOFF FAIL: at that revision the channel steps used leaner breakpoints at reltol=1e-4, and the slow -200 nA and fast +250 nA steps stopped (see `doc/failures.rst`), and each mismatch sample stopped in the comparator deck that it ran for the model. All other rows were met, and all four planted faults were caught |
+| B | `.ci/run` on a clean clone of revision 861ab7d, whose channel decks and solver settings the current revision uses again. Only its fast channel, block benches and first mismatch sample were read |
+| C | `benches/channel.py --steps 0,137,-61 --cycles 64 --settle 16` at slow and at tt on the settings of run B, inputs that the bench does not use |
+| D | `benches/channel.py --steps 0,-250,250 --cycles 72 --settle 16` at slow with the leaner breakpoints of run A |
 | E | the first CI run of the schematic channel (revision 809c897), before the core was drawn |
-| F | `signoff sim signoff/stico.toml sndr --corner slow --out build/signoff/sndr_slow` on revision 3f3fe10, 492 s |
-| G | the same at tt and at fast on revision c896b59, 441 s and 364 s |
+| G | `signoff sim signoff/stico.toml sndr` at tt and fast on revision c896b59 |
 
 | row | limit | tt | slow | fast | bench, run |
 |---|---|---|---|---|---|
-| DC gain and linearity error, offset removed | <= 1.5% FS | 0.19% (E); 0.148% (D) | 0.137% (D) | 0.136% | channel, A |
-| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.017 mV (E) | | 0.016 mV | channel, A |
-| the same at VSET 0.75 V and 0.85 V | <= 1 mV | | 0.028, 0.020 mV | | channel_vset_low/high, C |
+| DC gain and linearity error, offset removed | <= 1.5% FS | 0.189% (A); 0.148% (C) | 0.137% (C); 0.204% (D) | 0.136% (B) | channel |
+| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.0165 mV (A) | 0.024 mV (D) | 0.016 mV (B) | channel |
+| the same at VSET 0.75 V and 0.85 V | <= 1 mV | | 0.029, 0.021 mV (A) | | channel_vset_low/high |
+| model against transistors, mean current | <= 0.5% FS | 0.087% (A) | | | channel |
 | conveyor phase margin, 0 and +-250 nA | >= 55 deg | 70.4 deg | 68.4 deg | 69.7 deg | conveyor_stb, A |
 | conveyor OTA pole over loop crossover | >= 8 | 10.8 | 9.8 | 10.6 | conveyor_stb, A |
-| integrator phase margin, operation and reset | >= 55 deg | 73.2 deg | 74.2 deg | 72.2 deg | integrator_stb, A and B |
+| integrator phase margin, operation and reset | >= 55 deg | 73.2 deg | 74.2 deg | 72.2 deg | integrator_stb, A |
 | bias start-up from a 10 us ramp | <= 100 us | 22.6 us | 21.0 us | 27.3 us | startup, A |
 | input-referred noise, 1 Hz to 1.5 kHz (.noise estimate) | <= 50 pA | 36.3 pA | 29.7 pA | 45.6 pA | noise, A |
 | the same, sink half of the DAC alone on SUM | | 54.1 pA | 48.0 pA | 60.6 pA | noise, A |
-| analog power, 32 cycles at zero input | | 11.2 uW | | | power, A |
-| Iref measured on the DAC (plan: 270 to 400 nA) | | 323.3 nA (D) | 278.3 nA (D) | 384.6 nA | channel, A |
-| zero-input offset | | 0.35 nA (D) | 0.24 nA (D) | 0.47 nA | channel, A |
-| Iref less 250 nA and offset | >= 0 | 72.8 nA (D) | 27.6 nA (D) | 134.4 nA | channel, A |
-| SUM less VSUM over the steps | -100 to +200 mV | -36 to +42 mV (D) | -30 to +36 mV (D) | -62 to +59 mV | channel, A |
-| tau_D from the bit edges (plan: 20 to 130 ns) | | 53.9 ns (D) | 86.6 ns (D) | 31.2 ns | channel, A |
-| core area, DRC and LVS | | 54 870 um2, clean | | | B |
-| peak SNDR in 1.5 kHz, model | >= 62 dB (slow) | 65.5 dB (G) | 64.9 dB at -0.5 dBFS | 65.5 dB (G) | sndr, F |
-| dynamic range, model (stretch) | >= 66 dB (slow) | 59.2 dB (G) | 57.4 dB, not met | 57.0 dB (G) | sndr, F |
+| power: analog + decimator (scaled) | <= 35 uW | 11.18 + 2.17 = 13.35 uW | | | power, A |
+| peak SNDR in 1.5 kHz, model | >= 62 dB (slow) | 65.5 dB (G) | 64.9 dB at -0.5 dBFS (A) | 65.5 dB (G) | sndr |
+| dynamic range, model (stretch) | >= 66 dB (slow) | 59.2 dB (G) | 57.4 dB, missed (A) | 57.0 dB (G) | sndr |
+| Iref measured on the DAC (plan: 270 to 400 nA) | | 323.3 nA (A) | 278.3 nA (D) | 384.6 nA (B) | channel |
+| zero-input offset | | 0.35 nA (A) | 0.24 nA (D) | 0.47 nA (B) | channel |
+| Iref less 250 nA and offset | >= 0 | 72.8 nA (A) | 27.6 nA (D) | 134.4 nA (B) | channel |
+| SUM less VSUM over the steps | -100 to +200 mV | -54 to +52 mV (A) | -48 to +46 mV (D) | -62 to +59 mV (B) | channel |
+| tau_D from the bit edges (plan: 20 to 130 ns) | | 53.9 ns (A) | 86.6 ns (D) | 31.2 ns (B) | channel |
+| decimator words against the model, unknown outputs after reset | 0, 0 | 0, 0 (A) | | | decimator |
+| decimator setup slack (slow), hold slack (fast), routing violations | >= 0, >= 0, 0 | 98.7 ns, 0.092 ns, 0 (A) | | | flow |
+| core area, DRC and LVS | | 54 870 um2, clean (A) | | | stico_core.toml |
 
-The first mismatch sample of run A gives a gain error of 0.14% FS, Iref
-324.7 nA, an offset of -10.1 nA and a range margin of 64.9 nA. Over the six
-samples of run E the gain error was 0.04 to 0.16% FS, the offset sigma
-4.5 nA and the range margin 65.6 to 74.6 nA.
+Over the six samples of run E the gain error was 0.04 to 0.16% FS, the
+offset sigma 4.5 nA and the range margin 65.6 to 74.6 nA. The first
+mismatch sample of run B gave 0.14% FS, Iref 324.7 nA, an offset of
+-10.1 nA and a range margin of 64.9 nA. In run A the channel at VSET
+0.85 V and slow read +248.64 and -251.25 nA for +-250 nA, 0.49% FS from
+the model, which has no conveyor error. The model comparison runs only in
+the `channel` bench, at VSET 0.80 V.
 
-On the extracted core the DAC's transition charge is 1.01 fC at tt
-(`dac_step`), against 0.66 fC on the schematic. The slow-corner channel
-ran six of its seven 256-cycle steps to the end on the first drawing of
-the core, and the seventh stopped at a CLK fall at 317.7 us. With the
-precharge breakpoints added, that step ran to the end (ngspice on the
-same deck). The channel at VSET 0.75 V at ss, -20 C with bcs passives
-ran to the end and is in `doc/crossings.rst`.
+The noise stretch of 30 pA is met only at the slow corner, and the
+dynamic-range stretch is missed at every corner. The ideal first-order
+loop itself gives 57.1 dB by the same measurement, because its idle
+patterns set the floor at low amplitude. The noise bench's
+post-processing (`post.log` of each run) gives each device's and each
+block's share. The thermal noise of the degeneration resistors dominates,
+and the drop they may take is bounded by the SUM window and the supply.
 
-The noise stretch of 30 pA is met only at the slow corner. The noise
-bench's post-processing (`post.log` of each run) gives each device's and
-each block's share. The thermal noise of the degeneration resistors
-dominates, and the drop they may take is bounded by the SUM window and
-the supply.
+A 256-cycle channel step took 1030 to 1130 s on one thread with eight
+runs on eight cores in run A (leaner breakpoints), and 2582 to 2700 s in
+run B, on the settings that the channel uses now, against an aim of 3
+minutes. About 88% of the time goes to device evaluation. Run A took
+82 minutes in all, against an aim of 30.
 
-The decimator, its flow, the power total and the model's agreement with
-the channel are open, each with its reason, in `signoff/pending`.
+## The channel at +200 nA
 
-One 256-cycle channel step took 2700 s at fast in run A, with more
-ngspice runs than cores, and 868 to 1021 s for 80 cycles in run D. That
-is far from the aim of 3 minutes on one thread. Run E took 3556 s in all
-on eight cores. Run A had run 70 minutes when this was written, with the
-tt and slow channel steps still to finish, against an aim of 30 minutes.
-
-## Notes on the +200 nA run of the first channel
-
-The plot below is the +200 nA step of the first channel's run at the
-typical corner (schematic, `signoff sim signoff/stico.toml channel --corner
-tt`), over eight cycles in the middle of its 256-cycle window. It shows the
-blocks before the bias, DAC, conveyor and integrator changes listed in
-`doc/failures.rst`, and has not been made again for them.
+The plot below is the +200 nA step of the channel at the typical corner in
+run A, over eight cycles in the middle of its 256-cycle window, with the
+core extracted.
 
 ![Channel at +200 nA](doc/channel_200na.png)
 
-- VINT ramps up at about 32 mV/us while D = 1, when the DAC sinks 329 nA
-  against 200 nA of input, and falls at about 130 mV/us in the single cycles
-  with D = 0. Over the window it spans 0.27 to 0.76 V, VTH -0.33/+0.16 V,
-  inside the integrator's range of about +-0.41 V at tt.
-- SUM steps by about +65 mV while the DAC sources current (529 nA into
-  SUM), because the integrator's input error is about I/gm. It stays at
-  0.36 to 0.49 V, inside its compliance window of 0.30 to 0.60 V. Its
-  charge on the SUM parasitics comes back when the current reverses.
-- WE moves by +0.5 and -0.8 mV for about 0.3 us at each DAC transition, as
-  SUM's step reaches the pass device, and sits 0.13 mV below VSET between
-  them. Its mean moves by 16 uV between 0 and +-250 nA.
-- The comparator kicks VINT and SUM by a few millivolts at each CLK edge.
-  Of the 256 decisions the closest was 0.55 mV from VTH, and every one
-  resolved. The comparator bench gives 0.63 ns of resolution time at 1 mV
-  against tau_D = 53.7 ns at tt, so at tt the retiming flip-flop samples a
-  decided latch with a wide margin.
+- VINT ramps up while D = 1, when the DAC sinks 323 nA against 200 nA of
+  input, and falls in the single cycles with D = 0. Over the window it
+  spans 0.27 to 0.71 V, inside the integrator's range of about +-0.40 V
+  about VTH at tt.
+- SUM sits 14 mV below to 47 mV above VSUM, stepping up while the DAC
+  sources current into it, because the integrator's input error is about
+  I/gm. That is well inside its compliance window of -0.10 to +0.20 V.
+- WE moves by +0.2 and -0.44 mV for a fraction of a microsecond at each
+  DAC transition, as SUM's step reaches the pass device, and sits 0.13 mV
+  below VSET between them. Its mean moves by 17 uV between 0 and +-250 nA.
 
 ## The drawn core
 
