@@ -173,7 +173,7 @@ the densities that `.noise` gives.
 The `sndr` bench runs the block decks below at its corner, one ngspice
 process each on one thread, and prints every parameter that it takes.
 
-| parameter | taken from | slow corner (F) |
+| parameter | taken from | slow corner (A) |
 |---|---|---|
 | Iref source and sink | the DAC deck of `channel` | 278.68 and 277.86 nA |
 | C_INT | the same deck | 4.416 pF |
