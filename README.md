@@ -67,6 +67,7 @@ from the block benches at that corner. The figures come from these runs:
 | D | `benches/channel.py --steps 0,-250,250 --cycles 72 --settle 16` at slow with the leaner breakpoints of run A |
 | E | the first CI run of the schematic channel (revision 809c897), before the core was drawn |
 | G | `signoff sim signoff/stico.toml sndr` at tt and fast on revision c896b59 |
+| I | `.ci/run` on a clean clone of revision 616801e, which the later revisions follow in docs only. It had not finished when this table was written; its fast channel had run all seven steps |
 | H | `benches/channel.py --steps 0,137,-61 --cycles 64 --settle 16` at tt on revision 616801e, with the model, on inputs that the bench does not use |
 
 | row | limit | tt | slow | fast | bench, run |
@@ -74,7 +75,7 @@ from the block benches at that corner. The figures come from these runs:
 | DC gain and linearity error, offset removed | <= 1.5% FS | 0.189% (A); 0.148% (C) | 0.137% (C); 0.204% (D) | 0.136% (B) | channel |
 | working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.0165 mV (A) | 0.024 mV (D) | 0.016 mV (B) | channel |
 | the same at VSET 0.75 V and 0.85 V | <= 1 mV | | 0.029, 0.021 mV (A) | | channel_vset_low/high |
-| model against transistors, mean current | <= 0.5% FS | 0.087% (A); 0.093% (H) | | | channel |
+| model against transistors, mean current | <= 0.5% FS | 0.087% (A); 0.093% (H) | | 0.160% (I) | channel |
 | conveyor phase margin, 0 and +-250 nA | >= 55 deg | 70.4 deg | 68.4 deg | 69.7 deg | conveyor_stb, A |
 | conveyor OTA pole over loop crossover | >= 8 | 10.8 | 9.8 | 10.6 | conveyor_stb, A |
 | integrator phase margin, operation and reset | >= 55 deg | 73.2 deg | 74.2 deg | 72.2 deg | integrator_stb, A |

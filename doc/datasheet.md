@@ -66,14 +66,14 @@ decimator in Icarus; *flow* for the OpenROAD flow. The corners are tt
 The runs are those of the README's results: A is the CI run of revision
 0b7a0ad, B the CI run of revision 861ab7d, C and D channel runs on inputs
 and step counts that the CI bench does not use, E the first CI run of the
-schematic channel, G the `sndr` bench at tt and fast, and H the channel with the model at tt on inputs that the bench does not use. Typical is tt;
+schematic channel, G the `sndr` bench at tt and fast, H the channel with the model at tt on inputs that the bench does not use, and I the fast channel of the CI run of revision 616801e. Typical is tt;
 minimum and maximum are taken over tt, slow and fast.
 
 | parameter | limit | min | typ | max | source, run |
 |---|---|---|---|---|---|
 | DC gain and linearity error, offset removed | <= 1.5% FS | 0.136% | 0.189% | 0.204% | extracted; A (tt), B (fast), D (slow) |
 | working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.016 mV | 0.017 mV | 0.029 mV | extracted; A, B, D; VSET 0.75 and 0.85 V at slow in A |
-| model against transistors, mean current | <= 0.5% FS | | 0.087% | | model and extracted; A (tt); 0.093% on inputs 0, +137 and -61 nA (H) |
+| model against transistors, mean current | <= 0.5% FS | | 0.087% | 0.160% | model and extracted; A (tt), I (fast); 0.093% on inputs 0, +137 and -61 nA (H) |
 | full scale (Iref) | 270 to 400 nA | 278.3 nA | 323.3 nA | 384.6 nA | extracted; D, A, B |
 | zero-input offset | | 0.24 nA | 0.35 nA | 0.47 nA | extracted; D, A, B |
 | offset, mismatch sigma (6 samples) | | | 4.5 nA | | schematic; E |
