@@ -32,7 +32,7 @@ Findings on the plan
        the cell capacitor starts away from VSET.
      - serious
      - RST_N closes a switch across C_INT and steers both DAC halves to
-       VDUMP. The channel runs start in reset and settle for 32 cycles.
+       VDUMP. The channel runs start in reset and settle for 8 to 32 cycles.
      - ``channel`` starts in reset and reports WE at zero input.
        ``noise`` and ``integrator_stb`` null the DC current into SUM through
        a bench-only 1 GOhm path across C_INT and fail when SUM is more than
@@ -206,7 +206,9 @@ Review of the first channel
        PSP devices and kit cells, and the clocked events alone need about
        450 timepoints a cycle. Leaner breakpoints at reltol=1e-4 halved
        the step time but stopped two of 21 steps in CI, so the proven
-       setting stays (``doc/failures.rst``).
+       setting stays (``doc/failures.rst``). CI's channel steps are 48
+       cycles after 16 of settling, and the 256-cycle steps are
+       ``make channel-long``.
      - ``step_seconds`` printed by ``channel``, and the CI time in the
        README.
 

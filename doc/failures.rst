@@ -242,6 +242,19 @@ Channel steps too slow for CI
    beside their steps, and the channel benches get 200 minutes, because
    their steps wait for a free ngspice slot.
 
+256-cycle steps at every corner past CI's two hours
+   On the pulses and reltol=1e-5, a 256-cycle step took 2470 to 2700 s
+   with eight runs on eight cores, about 9 CPU-seconds a cycle. With 21
+   channel steps, 18 mismatch steps and 6 VSET steps, the CI run of
+   revision 616801e had not finished after 120 minutes, with the tt and
+   slow channels and most mismatch samples still running. The estimate
+   counts the integrator's start-to-end charge, so the window length sets
+   no resolution. At tt a 64-cycle run on other inputs gave a model
+   difference of 0.093% FS, against 0.087% FS over 256 cycles. CI's channel
+   steps are now 48 cycles after 16 of settling and the mismatch and VSET
+   steps 32 after 8, about a third of the cycles. The 256-cycle steps stay
+   a make target (``make channel-long``).
+
 Reset released on a clock edge
    The first channel decks released RST_N on a falling CLK edge, so two
    events shared one breakpoint. Reset now ends a quarter period later,

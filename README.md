@@ -111,10 +111,15 @@ block's share. The thermal noise of the degeneration resistors dominates,
 and the drop they may take is bounded by the SUM window and the supply.
 
 A 256-cycle channel step took 1030 to 1130 s on one thread with eight
-runs on eight cores in run A (leaner breakpoints), and 2582 to 2700 s in
-run B, on the settings that the channel uses now, against an aim of 3
-minutes. About 88% of the time goes to device evaluation. Run A took
-82 minutes in all, against an aim of 30.
+runs on eight cores in run A (leaner breakpoints), and 2470 to 2700 s in
+runs B and I, on the settings that the channel uses now, against an aim
+of 3 minutes. About 88% of the time goes to device evaluation. With
+256-cycle steps at every corner, run I had not finished within CI's two
+hours, so CI's channel steps are now 48 cycles after 16 of settling, and
+the mismatch and VSET steps 32 cycles after 8. The mean-current estimate
+counts the integrator's start-to-end charge, so the shorter window costs
+no accuracy. `make channel-long CORNER=slow` runs the 256-cycle steps at
+one corner.
 
 ## The channel at +200 nA
 
@@ -325,9 +330,10 @@ tests:
     make test
 
 While you design, `signoff sim signoff/stico.toml BENCH --corner tt` runs
-one bench, and `make channel-tt` runs the whole channel at the typical
-corner. `make flow` places and routes the decimator. `make crossings` runs
-the block benches at the crossings of process, supply, temperature and
+one bench, and `make channel-long` runs the whole channel over 256 cycles
+a step at the typical corner (`CORNER=slow` or `fast` for the others).
+`make flow` places and routes the decimator. `make crossings` runs the
+block benches at the crossings of process, supply, temperature and
 passives that the CI corners do not cover, and writes its runs to
 `build/crossings/`.
 
