@@ -252,8 +252,9 @@ Channel steps too slow for CI
    no resolution. At tt a 64-cycle run on other inputs gave a model
    difference of 0.093% FS, against 0.087% FS over 256 cycles. CI's channel
    steps are now 48 cycles after 16 of settling and the mismatch and VSET
-   steps 32 after 8, about a third of the cycles. The 256-cycle steps stay
-   a make target (``make channel-long``).
+   steps 32 after 8, about a third of the cycles. The next CI run, of
+   revision 3419df7, ended every step and took 2797 s in all. The 256-cycle
+   steps stay a make target (``make channel-long``).
 
 Reset released on a clock edge
    The first channel decks released RST_N on a falling CLK edge, so two

@@ -64,18 +64,17 @@ from the block benches at that corner. The figures come from these runs:
 | A | `.ci/run` on a clean clone of revision 0b7a0ad with an empty HOME. `signoff/stico_core.toml` gave SIGNOFF PASS and `signoff/stico.toml` SIGNOFF FAIL: at that revision the channel steps used leaner breakpoints at reltol=1e-4, and the slow -200 nA and fast +250 nA steps stopped (see `doc/failures.rst`), and each mismatch sample stopped in the comparator deck that it ran for the model. All other rows were met, and all four planted faults were caught |
 | B | `.ci/run` on a clean clone of revision 861ab7d, whose channel decks and solver settings the current revision uses again. Only its fast channel, block benches and first mismatch sample were read |
 | C | `benches/channel.py --steps 0,137,-61 --cycles 64 --settle 16` at slow and at tt on the settings of run B, inputs that the bench does not use |
-| D | `benches/channel.py --steps 0,-250,250 --cycles 72 --settle 16` at slow with the leaner breakpoints of run A |
-| E | the first CI run of the schematic channel (revision 809c897), before the core was drawn |
 | G | `signoff sim signoff/stico.toml sndr` at tt and fast on revision c896b59 |
-| I | `.ci/run` on a clean clone of revision 616801e, which the later revisions follow in docs only. It had not finished when this table was written; its fast channel had run all seven steps |
 | H | `benches/channel.py --steps 0,137,-61 --cycles 64 --settle 16` at tt on revision 616801e, with the model, on inputs that the bench does not use |
+| I | `.ci/run` on a clean clone of revision 616801e, with 256-cycle channel steps at every corner. It did not finish within CI's 120 minutes; its fast channel had run all seven steps |
+| J | `.ci/run` on a clean clone of revision 3419df7 with an empty HOME, with CI's 48-cycle channel steps. Both configurations gave SIGNOFF PASS, every row was met and all five planted faults were caught, in 2797 s on eight cores |
 
 | row | limit | tt | slow | fast | bench, run |
 |---|---|---|---|---|---|
-| DC gain and linearity error, offset removed | <= 1.5% FS | 0.189% (A); 0.148% (C) | 0.137% (C); 0.204% (D) | 0.136% (B) | channel |
-| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.0165 mV (A) | 0.024 mV (D) | 0.016 mV (B) | channel |
-| the same at VSET 0.75 V and 0.85 V | <= 1 mV | | 0.029, 0.021 mV (A) | | channel_vset_low/high |
-| model against transistors, mean current | <= 0.5% FS | 0.087% (A); 0.093% (H) | | 0.160% (I) | channel |
+| DC gain and linearity error, offset removed | <= 1.5% FS | 0.191% (J); 0.189% (A, 256 cycles) | 0.211% (J); 0.137% (C) | 0.105% (J); 0.136% (I, 256 cycles) | channel |
+| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.017 mV (J) | 0.024 mV (J) | 0.016 mV (J) | channel |
+| the same at VSET 0.75 V and 0.85 V | <= 1 mV | | 0.029, 0.021 mV (J) | | channel_vset_low/high |
+| model against transistors, mean current | <= 0.5% FS | 0.097% (J); 0.087% (A, 256 cycles); 0.093% (H) | 0.139% (J) | 0.156% (J); 0.160% (I, 256 cycles) | channel |
 | conveyor phase margin, 0 and +-250 nA | >= 55 deg | 70.4 deg | 68.4 deg | 69.7 deg | conveyor_stb, A |
 | conveyor OTA pole over loop crossover | >= 8 | 10.8 | 9.8 | 10.6 | conveyor_stb, A |
 | integrator phase margin, operation and reset | >= 55 deg | 73.2 deg | 74.2 deg | 72.2 deg | integrator_stb, A |
@@ -85,19 +84,20 @@ from the block benches at that corner. The figures come from these runs:
 | power: analog + decimator (scaled) | <= 35 uW | 11.18 + 2.17 = 13.35 uW | | | power, A |
 | peak SNDR in 1.5 kHz, model | >= 62 dB (slow) | 65.5 dB (G) | 64.9 dB at -0.5 dBFS (A) | 65.5 dB (G) | sndr |
 | dynamic range, model (stretch) | >= 66 dB (slow) | 59.2 dB (G) | 57.4 dB, missed (A) | 57.0 dB (G) | sndr |
-| Iref measured on the DAC (plan: 270 to 400 nA) | | 323.3 nA (A) | 278.3 nA (D) | 384.6 nA (B) | channel |
-| zero-input offset | | 0.35 nA (A) | 0.24 nA (D) | 0.47 nA (B) | channel |
-| Iref less 250 nA and offset | >= 0 | 72.8 nA (A) | 27.6 nA (D) | 134.4 nA (B) | channel |
-| SUM less VSUM over the steps | -100 to +200 mV | -54 to +52 mV (A) | -48 to +46 mV (D) | -62 to +59 mV (B) | channel |
-| tau_D from the bit edges (plan: 20 to 130 ns) | | 53.9 ns (A) | 86.6 ns (D) | 31.2 ns (B) | channel |
+| Iref measured on the DAC (plan: 270 to 400 nA) | | 323.3 nA (J) | 278.3 nA (J) | 384.6 nA (J) | channel |
+| zero-input offset | | 0.35 nA (J) | 0.24 nA (J) | 0.40 nA (J) | channel |
+| Iref less 250 nA and offset | >= 0 | 72.8 nA (J) | 27.6 nA (J) | 134.3 nA (J) | channel |
+| SUM less VSUM over the steps | -100 to +200 mV | -54 to +52 mV (J) | -48 to +46 mV (J) | -62 to +59 mV (J) | channel |
+| tau_D from the bit edges (plan: 20 to 130 ns) | | 53.9 ns (J) | 86.6 ns (J) | 31.2 ns (J) | channel |
 | decimator words against the model, unknown outputs after reset | 0, 0 | 0, 0 (A) | | | decimator |
 | decimator setup slack (slow), hold slack (fast), routing violations | >= 0, >= 0, 0 | 98.7 ns, 0.092 ns, 0 (A) | | | flow |
 | core area, DRC and LVS | | 54 870 um2, clean (A) | | | stico_core.toml |
 
-Over the six samples of run E the gain error was 0.04 to 0.16% FS, the
-offset sigma 4.5 nA and the range margin 65.6 to 74.6 nA. The first
-mismatch sample of run B gave 0.14% FS, Iref 324.7 nA, an offset of
--10.1 nA and a range margin of 64.9 nA. In run A the channel at VSET
+Over the six mismatch samples of run J the gain error was 0.09 to 0.19%
+FS, the offset sigma 6.97 nA, the WE offset sigma 2.42 mV and the range
+margin 62.5 to 74.6 nA. Run J also gave the same worst figures as run A
+for the phase margins, the OTA pole ratio, start-up, noise, power, peak
+SNDR, dynamic range, the decimator and the flow. In run A the channel at VSET
 0.85 V and slow read +248.64 and -251.25 nA for +-250 nA, 0.49% FS from
 the model, which has no conveyor error. The model comparison runs only in
 the `channel` bench, at VSET 0.80 V.
@@ -118,8 +118,10 @@ of 3 minutes. About 88% of the time goes to device evaluation. With
 hours, so CI's channel steps are now 48 cycles after 16 of settling, and
 the mismatch and VSET steps 32 cycles after 8. The mean-current estimate
 counts the integrator's start-to-end charge, so the shorter window costs
-no accuracy. `make channel-long CORNER=slow` runs the 256-cycle steps at
-one corner.
+no accuracy. In run J the longest channel step took 510 to 524 s at the
+three corners, a mismatch step at most 364 s, and the whole CI run 2797 s,
+against an aim of 30 minutes. `make channel-long CORNER=slow` runs the
+256-cycle steps at one corner.
 
 ## The channel at +200 nA
 

@@ -64,27 +64,30 @@ decimator in Icarus; *flow* for the OpenROAD flow. The corners are tt
 (ff, 1.32 V, 85 C, best-case passives).
 
 The runs are those of the README's results: A is the CI run of revision
-0b7a0ad, B the CI run of revision 861ab7d, C and D channel runs on inputs
-and step counts that the CI bench does not use, E the first CI run of the
-schematic channel, G the `sndr` bench at tt and fast, H the channel with the model at tt on inputs that the bench does not use, and I the fast channel of the CI run of revision 616801e. Typical is tt;
+0b7a0ad, B the CI run of revision 861ab7d, C a channel run on inputs and
+step counts that the CI bench does not use, G the `sndr` bench at tt and
+fast, H the channel with the model at tt on inputs that the bench does not
+use, I the fast channel of the CI run of revision 616801e over 256 cycles
+a step, and J the CI run of revision 3419df7, whose channel steps are 48
+cycles. Typical is tt;
 minimum and maximum are taken over tt, slow and fast.
 
 | parameter | limit | min | typ | max | source, run |
 |---|---|---|---|---|---|
-| DC gain and linearity error, offset removed | <= 1.5% FS | 0.136% | 0.189% | 0.204% | extracted; A (tt), B (fast), D (slow) |
-| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.016 mV | 0.017 mV | 0.029 mV | extracted; A, B, D; VSET 0.75 and 0.85 V at slow in A |
-| model against transistors, mean current | <= 0.5% FS | | 0.087% | 0.160% | model and extracted; A (tt), I (fast); 0.093% on inputs 0, +137 and -61 nA (H) |
-| full scale (Iref) | 270 to 400 nA | 278.3 nA | 323.3 nA | 384.6 nA | extracted; D, A, B |
-| zero-input offset | | 0.24 nA | 0.35 nA | 0.47 nA | extracted; D, A, B |
-| offset, mismatch sigma (6 samples) | | | 4.5 nA | | schematic; E |
-| range margin (Iref less 250 nA and offset) | >= 0 | 27.6 nA | 72.8 nA | 134.4 nA | extracted; D, A, B |
+| DC gain and linearity error, offset removed | <= 1.5% FS | 0.105% | 0.191% | 0.211% | extracted; J |
+| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.016 mV | 0.017 mV | 0.029 mV | extracted; J, with VSET 0.75 and 0.85 V at slow |
+| model against transistors, mean current | <= 0.5% FS | | 0.097% | 0.156% | model and extracted; J; 0.093% on inputs 0, +137 and -61 nA (H) |
+| full scale (Iref) | 270 to 400 nA | 278.3 nA | 323.3 nA | 384.6 nA | extracted; J |
+| zero-input offset | | 0.24 nA | 0.35 nA | 0.40 nA | extracted; J |
+| offset, mismatch sigma (6 samples) | | | 6.97 nA | | extracted; J |
+| range margin (Iref less 250 nA and offset) | >= 0 | 27.6 nA | 72.8 nA | 134.3 nA | extracted; J; 62.5 nA worst of 6 mismatch samples at tt |
 | input-referred noise, 1 Hz to 1.5 kHz | <= 50 pA rms | 29.7 pA | 36.3 pA | 45.6 pA | .noise estimate, extracted; A |
 | peak SNDR, 99.6 Hz tone | >= 62 dB at slow | 64.9 dB | 65.5 dB | 65.5 dB | model; A (slow), G |
 | dynamic range (stretch 66 dB) | | 57.0 dB | 59.2 dB | 59.2 dB | model; A (slow 57.4 dB), G |
 | conveyor phase margin, 0 and +-250 nA | >= 55 deg | 68.4 deg | 70.4 deg | 69.7 deg | extracted; A |
 | integrator phase margin | >= 55 deg | 72.2 deg | 73.2 deg | 74.2 deg | extracted; A |
 | bias start-up, 10 us supply ramp | <= 100 us | 21.0 us | 22.6 us | 27.3 us | extracted; A |
-| tau_D | 20 to 130 ns | 31.2 ns | 53.9 ns | 86.6 ns | extracted; B, A, D |
+| tau_D | 20 to 130 ns | 31.2 ns | 53.9 ns | 86.6 ns | extracted; J |
 | power, analog + decimator | <= 35 uW | | 13.35 uW | | extracted and kit cells; A (decimator 2.17 uW, scaled from 10 MHz) |
 | decimator words against the model | 0 errors | | 0 | | logic; A |
 | unknown outputs after reset | 0 | | 0 | | logic; A |
