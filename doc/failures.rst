@@ -245,9 +245,10 @@ Channel steps too slow for CI
 256-cycle steps at every corner past CI's two hours
    On the pulses and reltol=1e-5, a 256-cycle step took 2470 to 2700 s
    with eight runs on eight cores, about 9 CPU-seconds a cycle. With 21
-   channel steps, 18 mismatch steps and 6 VSET steps, the CI run of
-   revision 616801e had not finished after 120 minutes, with the tt and
-   slow channels and most mismatch samples still running. The estimate
+   channel steps, 18 mismatch steps and 6 VSET steps, CI on that code
+   (revision 9fea4dc) had not finished after 120 minutes. A run of the
+   same code read after 76 minutes still had the tt and slow channels
+   and five mismatch samples running. The estimate
    counts the integrator's start-to-end charge, so the window length sets
    no resolution. At tt a 64-cycle run on other inputs gave a model
    difference of 0.093% FS, against 0.087% FS over 256 cycles. CI's channel

@@ -66,7 +66,7 @@ from the block benches at that corner. The figures come from these runs:
 | C | `benches/channel.py --steps 0,137,-61 --cycles 64 --settle 16` at slow and at tt on the settings of run B, inputs that the bench does not use |
 | G | `signoff sim signoff/stico.toml sndr` at tt and fast on revision c896b59 |
 | H | `benches/channel.py --steps 0,137,-61 --cycles 64 --settle 16` at tt on revision 616801e, with the model, on inputs that the bench does not use |
-| I | `.ci/run` on a clean clone of revision 616801e, with 256-cycle channel steps at every corner. It did not finish within CI's 120 minutes; its fast channel had run all seven steps |
+| I | `.ci/run` on a clean clone of revision 616801e, with 256-cycle channel steps at every corner. It was last read unfinished after 76 minutes, when its fast channel had run all seven steps. The landing CI of revision 9fea4dc, the same code with docs after it, did not finish within 120 minutes |
 | J | `.ci/run` on a clean clone of revision 3419df7 with an empty HOME, with CI's 48-cycle channel steps. Both configurations gave SIGNOFF PASS, every row was met and all five planted faults were caught, in 2797 s on eight cores |
 
 | row | limit | tt | slow | fast | bench, run |
@@ -114,9 +114,9 @@ A 256-cycle channel step took 1030 to 1130 s on one thread with eight
 runs on eight cores in run A (leaner breakpoints), and 2470 to 2700 s in
 runs B and I, on the settings that the channel uses now, against an aim
 of 3 minutes. About 88% of the time goes to device evaluation. With
-256-cycle steps at every corner, run I had not finished within CI's two
-hours, so CI's channel steps are now 48 cycles after 16 of settling, and
-the mismatch and VSET steps 32 cycles after 8. The mean-current estimate
+256-cycle steps at every corner, the landing CI of the same code had not
+finished within CI's two hours, so CI's channel steps are now 48 cycles
+after 16 of settling, and the mismatch and VSET steps 32 cycles after 8. The mean-current estimate
 counts the integrator's start-to-end charge, so the shorter window costs
 no accuracy. In run J the longest channel step took 510 to 524 s at the
 three corners, a mismatch step at most 364 s, and the whole CI run 2797 s,
