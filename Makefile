@@ -39,12 +39,12 @@ $(DECIMATOR_DIR)/stico_sinc2.json: rtl/stico_sinc2.sv
 $(DECIMATOR_DIR)/stico_sinc2.spice: $(DECIMATOR_DIR)/stico_sinc2.json benches/decimator_netlist.py
 	python3 benches/decimator_netlist.py $< $(STDCELL_SPICE) $@
 
-layout: build/layout/stico_core.gds
+layout: $(CELLS:%=build/layout/%.gds)
 
-# draw the core with the kit's PCells
-build/layout/stico_core.gds: layout/stico_core.py
+# draw one leaf with the kit's PCells
+build/layout/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p build/layout
-	$${PYTHON_EXE:-python3} layout/stico_core.py $@
+	$${PYTHON_EXE:-python3} layout/$*.py $@
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt

@@ -25,7 +25,7 @@ cwe we 0 60f
 vsum sum 0 0.4
 csum sum 0 40f
 
-xdut vdd vss vset we sum iconvp iconva stico_conveyor
+xdut vdd vss vset we sum iconvp iconva pass_gate pass_gate stico_conveyor
 
 .control
 set num_threads=1
@@ -37,7 +37,7 @@ foreach current 0 250e-9 -250e-9
   op
   set runs = ( $runs $curplot )
   let lock = abs(v(we) - v(vset))
-  let swing = v(xdut.gate)
+  let swing = v(pass_gate)
   let ib = @n.xdut.xmpo.nsg13_lv_pmos[ids]
   let ibn = @n.xdut.xmno.nsg13_lv_nmos[ids]
   let ipass = @n.xdut.xmpass.nsg13_lv_pmos[ids]

@@ -26,19 +26,15 @@ cwe we 0 60f
 
 csum sum 0 40f
 
-xdut vdd vss vset we sum iconvp iconva stico_conveyor
+xdut vdd vss vset we sum iconvp iconva ota_out pass_gate stico_conveyor
 
-* Tian probe: series voltage from the OTA output to the pass gate, and a
-* current into the pass gate; the cell's link RB is opened in .control
-vtian xdut.ota_out xdut.gate dc 0 ac 0
-itian 0 xdut.gate dc 0 ac 0
+* Tian probe between the conveyor's OTA_OUT and GATE pins: a series
+* voltage, and a current into the pass gate
+vtian ota_out pass_gate dc 0 ac 0
+itian 0 pass_gate dc 0 ac 0
 
 .control
 set num_threads=1
-
-* open the 25 ohm link so that the probe is the only path to the pass gate;
-* the kit's resistor model then warns about current density in RB, which is expected
-alter @n.xdut.xrb.nr1[m] = 1e-12
 
 foreach current 0 250e-9 -250e-9
   alter iredox dc = $current
@@ -46,7 +42,7 @@ foreach current 0 250e-9 -250e-9
   * check the operating point
   op
   let lock = abs(v(we) - v(vset))
-  let swing = v(xdut.gate)
+  let swing = v(pass_gate)
   * at zero input no DC current reaches SUM, so it must sit within 5 mV of
   * VSUM; at +-250 nA the integrator's reset path carries the input, SUM
   * moves by about I/gm, and it must stay inside its compliance window
@@ -81,7 +77,7 @@ foreach current 0 250e-9 -250e-9
   alter @itian[acmag] = 0
   ac dec 50 10 1g
   set voltage_run = $curplot
-  let ota_gain = -v(xdut.ota_out) / v(we)
+  let ota_gain = -v(ota_out) / v(we)
 
   * inject a current
   alter @vtian[acmag] = 0
@@ -90,9 +86,9 @@ foreach current 0 250e-9 -250e-9
 
   * combine the runs after Tian et al., "Striving for small-signal stability" (2001);
   * v is the pass gate, i flows from the OTA output to it
-  let v1 = {$voltage_run}.v(xdut.gate)
+  let v1 = {$voltage_run}.v(pass_gate)
   let i1 = {$voltage_run}.i(vtian)
-  let v2 = v(xdut.gate)
+  let v2 = v(pass_gate)
   let i2 = i(vtian)
   let cross = i1 * v2 - v1 * i2
   let loop = (cross - i2) / (1 + v1 + i2 - 2 * cross)
@@ -133,9 +129,9 @@ foreach current 0 250e-9 -250e-9
   * into the probe is gm vin - yo vout in each run, which gives gm and yo
   * apart; the lag of gm alone comes from the OTA's non-dominant poles
   let vin1 = {$voltage_run}.v(we) - {$voltage_run}.v(vset)
-  let vo1 = {$voltage_run}.v(xdut.ota_out)
+  let vo1 = {$voltage_run}.v(ota_out)
   let vin2 = v(we) - v(vset)
-  let vo2 = v(xdut.ota_out)
+  let vo2 = v(ota_out)
   let gm_ota = (vo1 * i2 - i1 * vo2) / (vin2 * vo1 - vin1 * vo2)
   let gm_phase = 180 / pi * cph(gm_ota)
   let gm_lag = abs(gm_phase - gm_phase[0])

@@ -10,8 +10,8 @@ xbias VDD VSS vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
 * joined here
 xcore VDD VSS sum vsum vint vint rst_core_n iinta d d_b vdump idacp idacn stico_core
 
-* conveyor
-xconv VDD VSS VSET WE sum iconvp iconva stico_conveyor
+* conveyor; OTA_OUT and GATE are joined here
+xconv VDD VSS VSET WE sum iconvp iconva pass_gate pass_gate stico_conveyor
 
 * comparator and retiming
 xcmp VDD VSS vint vth clk_core rst_core_n d d_b stico_comparator

@@ -28,6 +28,8 @@ C {iopin.sym} -400 -760 0 0 {name=p4 lab=WE}
 C {iopin.sym} -400 -720 0 0 {name=p5 lab=SUM}
 C {iopin.sym} -400 -680 0 0 {name=p6 lab=ICONVP}
 C {iopin.sym} -400 -640 0 0 {name=p8 lab=ICONVA}
+C {opin.sym} -400 -600 0 0 {name=p9 lab=OTA_OUT}
+C {ipin.sym} -400 -560 0 0 {name=p10 lab=GATE}
 C {sg13g2_pr/rhigh.sym} 0 -800 0 0 {name=RP1 w=0.5e-6 l=84.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -830 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 -770 0 1 {name=l2 lab=pref1}
@@ -60,13 +62,10 @@ C {lab_pin.sym} 580 -600 0 0 {name=l18 lab=ICONVP}
 C {lab_pin.sym} 620 -570 0 1 {name=l19 lab=WE}
 C {lab_pin.sym} 620 -600 0 1 {name=l20 lab=VDD}
 T {5 fingers of MPR: I_B = 400 nA, no cascode because WE is held by the loop} 520 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 800 -600 0 0 {name=RB w=0.5e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -630 0 1 {name=l21 lab=ota_out}
-C {lab_pin.sym} 800 -570 0 1 {name=l22 lab=gate}
-T {about 25 ohm link; conveyor_stb opens it to break the loop} 740 -660 0 0 0.2 0.2 {}
+T {OTA_OUT and GATE are joined outside the leaf, so that conveyor_stb can break the loop there} 740 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPASS l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -630 0 1 {name=l23 lab=WE}
-C {lab_pin.sym} 980 -600 0 0 {name=l24 lab=gate}
+C {lab_pin.sym} 980 -600 0 0 {name=l24 lab=GATE}
 C {lab_pin.sym} 1020 -570 0 1 {name=l25 lab=SUM}
 C {lab_pin.sym} 1020 -600 0 1 {name=l26 lab=WE}
 T {8u/0.13u in its own well: at 710 nA (ss, -20 C, 1.08 V) the gate sits
@@ -163,7 +162,7 @@ C {lab_pin.sym} 2020 -650 0 1 {name=l94 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -650 0 0 {name=MC2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -680 0 1 {name=l95 lab=f2}
 C {lab_pin.sym} 2380 -650 0 0 {name=l96 lab=vcp}
-C {lab_pin.sym} 2420 -620 0 1 {name=l97 lab=ota_out}
+C {lab_pin.sym} 2420 -620 0 1 {name=l97 lab=OTA_OUT}
 C {lab_pin.sym} 2420 -650 0 1 {name=l98 lab=VDD}
 T {2u/0.5u: folding-node pole above 40 MHz} 2060 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -400 0 0 {name=M1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -189,7 +188,7 @@ C {lab_pin.sym} 1980 -100 0 0 {name=l112 lab=vcn}
 C {lab_pin.sym} 2020 -70 0 1 {name=l113 lab=b1}
 C {lab_pin.sym} 2020 -100 0 1 {name=l114 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -100 0 0 {name=MN2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 -130 0 1 {name=l115 lab=ota_out}
+C {lab_pin.sym} 2620 -130 0 1 {name=l115 lab=OTA_OUT}
 C {lab_pin.sym} 2580 -100 0 0 {name=l116 lab=vcn}
 C {lab_pin.sym} 2620 -70 0 1 {name=l117 lab=b2}
 C {lab_pin.sym} 2620 -100 0 1 {name=l118 lab=VSS}
@@ -206,6 +205,6 @@ C {lab_pin.sym} 2620 80 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 2620 50 0 1 {name=l126 lab=VSS}
 T {0.5u/2u wide-swing mirror: pole on n1 above 25 MHz} 2060 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 -100 0 0 {name=CC model=cap_cmim w=6.6e-6 l=6.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 -130 0 1 {name=l127 lab=ota_out}
+C {lab_pin.sym} 2800 -130 0 1 {name=l127 lab=OTA_OUT}
 C {lab_pin.sym} 2800 -70 0 1 {name=l128 lab=VSS}
 T {6.6u square: GBW about 17 MHz into the pass gate} 2760 -20 0 0 0.2 0.2 {}
