@@ -215,3 +215,7 @@ def load_stdcells(layout, names):
         cell.copy_tree(library.cell(name))
         cells[name] = cell
     return cells
+
+
+# add the poly resistor layers for resistors drawn by hand
+LAYERS.update({"PolyRes": (128, 0), "RES": (24, 0), "HeatRes": (52, 0), "EXTBlock": (111, 0)})
