@@ -1,0 +1,399 @@
+# Stico conveyor layout
+
+import os
+import sys
+
+from drawing import Sheet, Transistor, pya
+
+
+# set the conveyor floorplan (um)
+WIDTH = 348.0
+VSS_RAIL = (0.0, 2.5)
+VDD_RAIL = (75.5, 78.0)
+N_RING = (0.75, 30.5)
+OTA_RING = (29.5, 48.5)
+WELL = (49.5, 78.0)
+P_RING = (50.0, 77.5)
+RES_RING = (79.0, 100.5)
+HEIGHT = RES_RING[1]
+
+# set the P mirror row: dummy, then O (I_B), X (replica) and R (reference) fingers
+MIRROR_ORDER = "DOXXOXROXOOXD"
+MIRROR_X = 6.0
+MIRROR_PITCH = 21.68
+MIRROR_Y = 62.5
+TRACK = {"WE": 64.0, "nref_g": 66.0, "pout_s": 73.4, "prep_s": 74.2, "pref_s": 75.0}
+
+# set the P rhigh stack, bottom to top, and its right end
+P_STACK = ["dummy", "RP1", "RP2", "RPO", "RP3", "RPX", "RP4", "RP5", "dummy"]
+P_STACK_X = 190.0
+P_STACK_Y = 81.5
+
+
+def riser(sheet, x, y1, lower1, y2, lower2, width=0.4):
+    # run Metal3 from one landing to another, each landing from its own metal
+    for y, lower in ((y1, lower1), (y2, lower2)):
+        if lower != "Metal3":
+            sheet.via_stack(x, y, lower, "Metal3")
+    sheet.wire("Metal3", x, y1, x, y2, width)
+
+
+def jog(sheet, x, y1, lower1, y2, lower2, width=0.4):
+    # run Metal2 from one landing to another
+    for y, lower in ((y1, lower1), (y2, lower2)):
+        if lower == "Metal1":
+            sheet.via_stack(x, y, "Metal1", "Metal2")
+    sheet.wire("Metal2", x, y1, x, y2, width)
+
+
+def resistor(sheet, x, y):
+    # lay one rhigh unit along x and return its left and right contact centres
+    sheet.pcell("rhigh", x, y, pya.DTrans.R90, w="0.5u", l="84.5u", b=0)
+    return (x - 84.78, y + 0.25), (x + 0.28, y + 0.25)
+
+
+def draw_rails(sheet):
+    # draw the supply rails and tie them across on Metal2
+    for metal in ("Metal1", "Metal2"):
+        sheet.rect(metal, 0, VSS_RAIL[0], WIDTH, VSS_RAIL[1])
+        sheet.rect(metal, 0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
+    x = 4.0
+    while x < WIDTH - 2:
+        sheet.via_stack(x, sum(VSS_RAIL) / 2, "Metal1", "Metal2", 4, 4)
+        sheet.via_stack(x, sum(VDD_RAIL) / 2, "Metal1", "Metal2", 4, 4)
+        x += 8.0
+
+    # ring every group, substrate rings tied to VSS and the well ring to VDD
+    sheet.ring(2.0, N_RING[0], WIDTH - 2.0, N_RING[1])
+    sheet.ring(2.0, OTA_RING[0], WIDTH - 2.0, OTA_RING[1])
+    sheet.rect("NWell", 1.5, WELL[0], WIDTH - 1.5, WELL[1])
+    sheet.ring(2.0, P_RING[0], WIDTH - 2.0, P_RING[1], well_tap=True)
+    sheet.ring(2.0, RES_RING[0], WIDTH - 2.0, RES_RING[1])
+    riser(sheet, 2.5, 40.0, "Metal1", 90.0, "Metal1", 0.5)
+
+    sheet.label("Metal2", 0.0, VSS_RAIL[0], 4.0, VSS_RAIL[1], "VSS")
+    sheet.label("Metal2", 0.0, VDD_RAIL[0], 4.0, VDD_RAIL[1], "VDD")
+
+
+def draw_sink(sheet):
+    # place MNR under MNO on one shared gate bar
+    mnr = Transistor(sheet, "nmos", 12.8, 5.0, 10, 64, 5)
+    mno = Transistor(sheet, "nmos", 12.8, 7.72, 10, 64, 5)
+    mnr.connect_gates("top")
+    mno.connect_gates("bottom")
+    mnr.strap([0, 2, 4], "bottom")
+    mno.strap([0, 2, 4], "top")
+    mnr.via_strips([1, 3, 5], 6.0)
+    mno.via_strips([1, 3, 5], 8.72)
+    sheet.wire("Metal2", mnr.x(1), 6.0, mnr.x(5), 6.0, 0.4)
+    sheet.wire("Metal2", mno.x(1), 8.72, mno.x(5), 8.72, 0.4)
+
+    # place the cascodes MNCR and MNCO side by side on one gate bar
+    mncr = Transistor(sheet, "nmos", 5.0, 14.0, 80, 8, 20)
+    mnco = Transistor(sheet, "nmos", 174.9, 14.0, 80, 8, 20)
+    for device in (mncr, mnco):
+        device.connect_gates("top")
+        device.strap(range(0, 21, 2), "bottom")
+    sheet.wire("Metal1", mncr.right(), mncr.gate_y, mnco.left(), mnco.gate_y, 0.26)
+    for index in range(1, 21, 2):
+        mncr.tie_to_gate(index)
+    mnco.via_strips(range(1, 21, 2), 16.0)
+    sheet.wire("Metal2", mnco.x(1), 16.0, mnco.x(19), 16.0, 0.4)
+
+    # join nref_g from the mirror gates to the cascode gates, then up the left side
+    sheet.wire("Metal1", 8.5, mnr.gate_y, mnr.left(), mnr.gate_y, 0.26)
+    jog(sheet, 8.5, mnr.gate_y, "Metal1", mncr.gate_y, "Metal1")
+    riser(sheet, 8.5, mncr.gate_y, "Metal1", TRACK["nref_g"], "Metal2")
+
+    # join each mirror drain to its cascode source
+    riser(sheet, 100.0, 6.0, "Metal2", 13.45, "Metal1")
+    riser(sheet, 250.0, 8.72, "Metal2", 13.45, "Metal1")
+
+    # stack the N rhigh: dummy, RN1, RNO, dummy, left ends on VSS
+    ends = [resistor(sheet, 92.0, 21.0 + 2.0 * k) for k in range(4)]
+    left_x = ends[0][0][0]
+    sheet.wire("Metal1", left_x, ends[0][0][1], left_x, ends[3][0][1], 0.3)
+    sheet.wire("Metal1", 2.5, 24.25, left_x, 24.25, 0.3)
+    (_, low_dummy), (_, rn1), (_, rno), (_, high_dummy) = ends
+    sheet.via_stack(*low_dummy, "Metal1", "Metal2")
+    sheet.via_stack(left_x, low_dummy[1], "Metal1", "Metal2")
+    sheet.wire("Metal2", left_x, low_dummy[1], low_dummy[0], low_dummy[1], 0.4)
+    sheet.wire("Metal1", high_dummy[0], high_dummy[1], high_dummy[0], N_RING[1] - 0.5, 0.3)
+
+    # take RN1 to the MNR sources and RNO to the MNO sources
+    riser(sheet, rn1[0], rn1[1], "Metal1", 4.45, "Metal1")
+    sheet.wire("Metal1", rno[0], rno[1], 96.0, rno[1], 0.3)
+    riser(sheet, 96.0, rno[1], "Metal1", 10.27, "Metal1")
+
+    # bring SUM up to the pass device
+    riser(sheet, 312.0, 16.0, "Metal2", 40.0, "Metal2")
+    sheet.label("Metal3", 311.5, 20.0, 312.5, 21.0, "SUM")
+
+
+def draw_ota(sheet):
+    # place the bias and tail NMOS, sources down to the ring
+    row = 33.0
+    mb1 = Transistor(sheet, "nmos", 8.0, row, 1, 8)
+    mb2 = Transistor(sheet, "nmos", 19.0, row, 1, 8)
+    mb4 = Transistor(sheet, "nmos", 30.0, row, 1, 8)
+    mt = Transistor(sheet, "nmos", 41.0, row, 6, 8, 6)
+    mb7 = Transistor(sheet, "nmos", 96.0, row, 0.3, 20)
+    mn1 = Transistor(sheet, "nmos", 121.0, row, 0.5, 1)
+    mn2 = Transistor(sheet, "nmos", 125.0, row, 0.5, 1)
+    mn4 = Transistor(sheet, "nmos", 130.0, row, 0.5, 2)
+    mn3 = Transistor(sheet, "nmos", 135.0, row, 0.5, 2)
+    ground = OTA_RING[0] + 0.9
+    for device in (mb1, mb2, mb4, mt, mb7, mn1, mn2, mn4, mn3):
+        device.connect_gates("top")
+    for device in (mb1, mb2, mb4, mb7, mn4, mn3):
+        device.extend([0], ground)
+    mt.extend([0, 2, 4, 6], ground)
+    mb1.tie_to_gate(1)
+    mb7.tie_to_gate(1)
+    sheet.wire("Metal1", mb1.left(), mb1.gate_y, mt.right(), mt.gate_y, 0.26)
+    sheet.wire("Metal1", mb7.x(1), mn1.gate_y, mn2.right(), mn2.gate_y, 0.26)
+    sheet.wire("Metal1", mn4.left(), mn4.gate_y, mn3.right(), mn3.gate_y, 0.26)
+
+    # bring ICONVA out of the bias gate line
+    riser(sheet, 11.0, mb1.gate_y, "Metal1", 38.0, "Metal3")
+    sheet.label("Metal3", 10.5, 37.0, 11.5, 38.0, "ICONVA")
+
+    # join the cascode sources b1 and b2 under the row, b1 outside b2
+    middle = row + 0.25
+    for (x1, x2), y in (((mn1.x(0), mn3.x(1)), 31.6), ((mn2.x(0), mn4.x(1)), 32.4)):
+        jog(sheet, x1, middle, "Metal1", y, "Metal2")
+        jog(sheet, x2, middle, "Metal1", y, "Metal2")
+        sheet.wire("Metal2", x1, y, x2, y, 0.4)
+
+    # join n1 from the MN1 drain to the MN3, MN4 gates
+    n1_x = 133.8
+    jog(sheet, mn1.x(1), middle, "Metal1", 35.2, "Metal2")
+    sheet.wire("Metal2", mn1.x(1), 35.2, n1_x, 35.2, 0.4)
+    jog(sheet, n1_x, mn4.gate_y, "Metal1", 35.2, "Metal2")
+
+    # place the input pair as ABBA in its own ring, A = M1 on VSET, B = M2 on WE
+    sheet.ring(146.0, 37.0, 167.7, 46.5)
+    sheet.rect("Metal1", 166.95, ground - 0.1, 167.45, 37.5)
+    quad = [Transistor(sheet, "nmos", 150.0 + 3.68 * k, 40.5, 3, 2) for k in range(4)]  # 6u/2u each
+    a1, b1, b2, a2 = quad
+    for device in (a1, a2):
+        device.connect_gates("top")
+    for device in (b1, b2):
+        device.connect_gates("bottom")
+    tail_y, f1_y, f2_y = 41.2, 42.0, 42.8
+    for device, source, drain in ((a1, 0, 1), (b1, 0, 1), (b2, 1, 0), (a2, 1, 0)):
+        device.via_strips([source], tail_y)
+        device.via_strips([drain], f1_y if device in (a1, a2) else f2_y)
+    sheet.wire("Metal2", 149.0, tail_y, a2.x(1), tail_y, 0.4)
+    sheet.wire("Metal2", a1.x(1), f1_y, a2.x(0), f1_y, 0.4)
+    sheet.wire("Metal2", b1.x(1), f2_y, b2.x(0), f2_y, 0.4)
+    sheet.wire("Metal1", 148.2, a1.gate_y, a2.right(), a1.gate_y, 0.26)
+    sheet.wire("Metal1", b1.left(), b1.gate_y, 165.2, b1.gate_y, 0.26)
+
+    # take VSET out of the A gates
+    riser(sheet, 148.2, a1.gate_y, "Metal1", 47.0, "Metal3")
+    sheet.label("Metal3", 147.7, 46.0, 148.7, 47.0, "VSET")
+
+    # join the tail to the MT drains
+    mt.via_strips([1, 3, 5], row + 0.5)
+    sheet.wire("Metal2", mt.x(1), row + 0.5, mt.x(5), row + 0.5, 0.4)
+    sheet.wire("Metal2", 149.0, 36.2, 149.0, tail_y, 0.4)
+    sheet.wire("Metal2", mt.x(5), 36.2, 149.0, 36.2, 0.4)
+    sheet.wire("Metal2", mt.x(5), row + 0.5, mt.x(5), 36.2, 0.4)
+
+    # place the PMOS bias and fold sources, sources up on the well ring
+    row = 52.5
+    well_tap = P_RING[0] + 0.9
+    mb5 = Transistor(sheet, "pmos", 99.0, row, 0.3, 10)
+    mb6 = Transistor(sheet, "pmos", 112.0, row, 0.5, 5)
+    mb3 = Transistor(sheet, "pmos", 119.0, row, 0.5, 5)
+    mp1 = Transistor(sheet, "pmos", 130.0, row, 2, 5, 4)
+    mp2 = Transistor(sheet, "pmos", 154.0, row, 2, 5, 4)
+    for device in (mb5, mb6, mb3, mp1, mp2):
+        device.connect_gates("top")
+    for device in (mb5, mb6, mb3):
+        device.extend([0], well_tap)
+    for device in (mp1, mp2):
+        device.extend([0, 2, 4], well_tap)
+    mb5.tie_to_gate(1)
+    mb3.tie_to_gate(1)
+    sheet.wire("Metal1", mb6.left(), mb6.gate_y, mp2.right(), mp2.gate_y, 0.26)
+
+    # place the PMOS cascodes MC1 and MC2 over the fold sources
+    mc1 = Transistor(sheet, "pmos", 140.0, 55.5, 2, 0.5)
+    mc2 = Transistor(sheet, "pmos", 165.0, 55.5, 2, 0.5)
+    for device in (mc1, mc2):
+        device.connect_gates("top")
+    sheet.wire("Metal1", mc1.left(), mc1.gate_y, mc2.right(), mc2.gate_y, 0.26)
+
+    # join f1 and f2: fold drains, cascode sources and the pair drains
+    fold_y = row + 0.25
+    mp1.via_strips([1, 3], fold_y)
+    mp2.via_strips([1, 3], fold_y)
+    sheet.wire("Metal2", mp1.x(1), fold_y, 155.0, fold_y, 0.4)
+    sheet.wire("Metal2", 157.0, fold_y, mp2.x(3), fold_y, 0.4)
+    jog(sheet, mc1.x(0), fold_y, "Metal2", 56.5, "Metal1")
+    jog(sheet, mc2.x(0), fold_y, "Metal2", 56.5, "Metal1")
+    riser(sheet, 155.0, f1_y, "Metal2", fold_y, "Metal2")
+    riser(sheet, 157.0, f2_y, "Metal2", fold_y, "Metal2")
+
+    # join n1 to the MC1 drain
+    riser(sheet, n1_x, 35.2, "Metal2", 59.0, "Metal2")
+    sheet.wire("Metal2", n1_x, 59.0, mc1.x(1), 59.0, 0.4)
+    jog(sheet, mc1.x(1), 57.1, "Metal1", 59.0, "Metal2")
+
+    # route vbp from the MB2 drain to the PMOS gate line
+    riser(sheet, mb2.x(1), 33.5, "Metal1", 49.0, "Metal2")
+    sheet.wire("Metal2", mb2.x(1), 49.0, 112.6, 49.0, 0.4)
+    riser(sheet, 112.6, 49.0, "Metal2", mb6.gate_y, "Metal1")
+
+    # route vcp from the MB4 drain to MB5 and the cascode gates
+    riser(sheet, mb4.x(1), 33.5, "Metal1", 48.2, "Metal2")
+    sheet.wire("Metal2", mb4.x(1), 48.2, 105.0, 48.2, 0.4)
+    riser(sheet, 105.0, 48.2, "Metal2", 59.8, "Metal2")
+    sheet.via_stack(105.0, mb5.gate_y, "Metal1", "Metal3")
+    sheet.wire("Metal2", 105.0, 59.8, 145.0, 59.8, 0.4)
+    jog(sheet, 145.0, mc1.gate_y, "Metal1", 59.8, "Metal2")
+
+    # route vcn from the MB6 drain down to MB7 and the NMOS cascode gates
+    riser(sheet, mb6.x(1), fold_y, "Metal1", mn1.gate_y, "Metal1")
+
+    # draw CC beside the pair, top plate on OTA_OUT, bottom plate to the ring
+    sheet.pcell("cmim", 250.0, 35.5, w="6.6u", l="6.6u")
+    sheet.rect("TopMetal1", 255.5, 37.8, 261.05, 39.8)
+    sheet.via_stack(260.0, 38.8, "Metal5", "TopMetal1", 2, 2)
+    sheet.via_stack(260.0, 38.8, "Metal3", "Metal5", 2, 2)
+    sheet.rect("Metal5", 251.0, 32.5, 253.5, 35.3)
+    sheet.via_stack(252.25, 33.2, "Metal3", "Metal5", 2, 2)
+    riser(sheet, 252.25, 33.2, "Metal3", OTA_RING[0] + 0.5, "Metal1", 0.6)
+
+    # join OTA_OUT: MN2 drain, MC2 drain and CC
+    out_y = 45.0
+    riser(sheet, mn2.x(1), middle, "Metal1", out_y, "Metal2")
+    sheet.wire("Metal2", mn2.x(1), out_y, 260.0, out_y, 0.4)
+    riser(sheet, 260.0, 38.8, "Metal3", out_y, "Metal2")
+    riser(sheet, mc2.x(1), out_y, "Metal2", 57.1, "Metal1")
+    sheet.label("Metal3", mn2.x(1) - 0.5, 38.0, mn2.x(1) + 0.5, 39.0, "OTA_OUT")
+
+    # carry WE from the B gates to the pass device
+    sheet.via_stack(165.2, b1.gate_y, "Metal1", "Metal2")
+    sheet.wire("Metal2", 165.2, b1.gate_y, 305.5, b1.gate_y, 0.4)
+    return b1.gate_y
+
+
+def draw_pass(sheet, we_y):
+    # place MPASS in its own well, ringed by taps on WE
+    sheet.rect("NWell", 304.5, 34.5, 317.5, 46.5)
+    sheet.ring(305.0, 35.0, 317.0, 46.0, well_tap=True)
+    mpass = Transistor(sheet, "pmos", 310.0, 38.5, 8, 0.13, 2)
+    mpass.connect_gates("top")
+
+    # widen the gate bar, because its contacts are wider than the 0.13 um fingers
+    sheet.rect("GatPoly", mpass.left() - 0.15, mpass.gate_y - 0.18, mpass.right() + 0.22, mpass.gate_y + 0.18)
+    sheet.rect("Metal1", mpass.left() - 0.1, mpass.gate_y - 0.13, mpass.right() + 0.16, mpass.gate_y + 0.13)
+    mpass.extend([0, 2], 35.9)
+    mpass.via_strips([1], 40.0)
+    sheet.wire("Metal2", mpass.x(1), 40.0, 312.0, 40.0, 0.4)
+
+    # take GATE out, and WE up to the I_B drains
+    riser(sheet, mpass.x(1), mpass.gate_y, "Metal1", 45.0, "Metal3")
+    sheet.label("Metal3", mpass.x(1) - 0.5, 44.0, mpass.x(1) + 0.5, 45.0, "GATE")
+    riser(sheet, 305.5, we_y, "Metal1", TRACK["WE"], "Metal2")
+    sheet.label("Metal3", 305.0, 52.0, 306.0, 53.0, "WE")
+
+
+def draw_mirror(sheet):
+    # place the P mirror fingers, 10u/20u each, gates on one bar below
+    fingers = []
+    for k, kind in enumerate(MIRROR_ORDER):
+        device = Transistor(sheet, "pmos", MIRROR_X + k * MIRROR_PITCH, MIRROR_Y, 10, 20)
+        device.connect_gates("bottom")
+        fingers.append((kind, device))
+    first, last = fingers[1][1], fingers[-2][1]
+    sheet.wire("Metal1", first.left(), first.gate_y, last.right(), last.gate_y, 0.26)
+
+    # tie the dummies to VDD and the reference as a diode
+    nets = {"O": "pout_s", "X": "prep_s", "R": "pref_s"}
+    drains = {"O": "WE", "X": "nref_g"}
+    spans = {}
+    for k, (kind, device) in enumerate(fingers):
+        if kind == "D":
+            device.tie_to_gate(0 if k == 0 else 1)
+            device.extend([0, 1], VDD_RAIL[0] + 0.1)
+            continue
+        source = nets[kind]
+        riser(sheet, device.x(0), 72.2, "Metal1", TRACK[source], "Metal2")
+        spans.setdefault(source, []).append(device.x(0))
+        if kind == "R":
+            device.tie_to_gate(1)
+        else:
+            device.via_strips([1], TRACK[drains[kind]])
+            spans.setdefault(drains[kind], []).append(device.x(1))
+
+    # run the source and drain tracks, out to the resistors, WE and nref_g
+    spans["pout_s"].append(P_STACK_X + 2.0)
+    spans["prep_s"].append(P_STACK_X + 3.0)
+    spans["pref_s"].append(P_STACK_X + 4.0)
+    spans["WE"].append(305.5)
+    spans["nref_g"].append(8.5)
+    for net, xs in spans.items():
+        sheet.wire("Metal2", min(xs), TRACK[net], max(xs), TRACK[net], 0.4)
+
+    # bring ICONVP out of the gate bar
+    riser(sheet, 40.0, first.gate_y, "Metal1", 59.0, "Metal3")
+    sheet.label("Metal3", 39.5, 59.0, 40.5, 60.0, "ICONVP")
+
+
+def draw_p_resistors(sheet):
+    # stack the P rhigh, interdigitated: RPO and RPX on each side of RP3
+    ends = {}
+    for k, name in enumerate(P_STACK):
+        left, right = resistor(sheet, P_STACK_X, P_STACK_Y + 2.0 * k)
+        ends[k] = (left, right)
+    left_x = ends[0][0][0]
+    right_x = ends[0][1][0]
+    y = {k: ends[k][0][1] for k in ends}
+
+    # tie the dummies to the ring
+    for x in (left_x, right_x):
+        sheet.wire("Metal1", x, y[0], x, RES_RING[0] + 0.9, 0.3)
+        sheet.wire("Metal1", x, y[8], x, RES_RING[1] - 0.9, 0.3)
+
+    # feed RP1, RPO and RPX from VDD on the left
+    vdd_x = left_x - 1.7
+    for k in (1, 3, 5):
+        sheet.wire("Metal1", vdd_x, y[k], left_x, y[k], 0.3)
+        sheet.via_stack(vdd_x, y[k], "Metal1", "Metal3")
+    riser(sheet, vdd_x, y[5], "Metal3", sum(VDD_RAIL) / 2, "Metal2")
+
+    # chain RP1 to RP5: pref1 and pref3 on the right, pref2 and pref4 on the left
+    sheet.wire("Metal1", right_x, y[1], right_x, y[2], 0.3)
+    sheet.wire("Metal1", left_x, y[6], left_x, y[7], 0.3)
+    for x, k1, k2 in ((left_x, 2, 4), (right_x, 4, 6)):
+        jog(sheet, x, y[k1], "Metal1", y[k2], "Metal1")
+
+    # take pout_s, prep_s and pref_s down to the mirror tracks
+    for k, net, offset in ((3, "pout_s", 2.0), (5, "prep_s", 3.0), (7, "pref_s", 4.0)):
+        x = P_STACK_X + offset
+        sheet.wire("Metal1", right_x, y[k], x, y[k], 0.3)
+        riser(sheet, x, y[k], "Metal1", TRACK[net], "Metal2")
+
+
+def main(path):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    sheet = Sheet(layout, "stico_conveyor")
+    draw_rails(sheet)
+    draw_sink(sheet)
+    we_y = draw_ota(sheet)
+    draw_pass(sheet, we_y)
+    draw_mirror(sheet)
+    draw_p_resistors(sheet)
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    layout.write(path)
+    size = sheet.cell.dbbox()
+    print(f"wrote {path}: {sheet.cell.name} {size.width():.2f} x {size.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/stico_conveyor.gds")
