@@ -25,7 +25,22 @@ cwe we 0 60f
 vsum sum 0 0.4
 csum sum 0 40f
 
-xdut vdd vss vset we sum iconvp iconva pass_gate pass_gate stico_conveyor
+xdut vdd vss vset we sum iconvp iconva ota_out pass_gate stico_conveyor
+
+* OTA_OUT joins GATE through rjoin; roff and rhold stay open until the deck
+* turns the pass device off to read I_B and I_B' on bench sources
+rjoin ota_out pass_gate 1m
+roff pass_gate vdd 1e12
+vhold we_hold 0 0.8
+rhold we_hold we 1e12
+
+* The extracted leaf is flat and its device names change with each
+* extraction, so the pass device's Vdsat is read from a copy of it on the
+* bench, driven through ideal buffers at the GATE, WE and SUM pin voltages.
+ecopys copy_s 0 we 0 1
+ecopyg copy_g 0 pass_gate 0 1
+ecopyd copy_d 0 sum 0 1
+xcopy copy_d copy_g copy_s copy_s sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 
 .control
 set num_threads=1
@@ -35,24 +50,45 @@ set runs = ( )
 foreach current 0 250e-9 -250e-9
   alter iredox dc = $current
   op
-  set runs = ( $runs $curplot )
+  set run_on = $curplot
+  set runs = ( $runs $run_on )
+  let we_on = v(we)
   let lock = abs(v(we) - v(vset))
   let swing = v(pass_gate)
-  let ib = @n.xdut.xmpo.nsg13_lv_pmos[ids]
-  let ibn = @n.xdut.xmno.nsg13_lv_nmos[ids]
-  let ipass = @n.xdut.xmpass.nsg13_lv_pmos[ids]
   let vsd = v(we) - v(sum)
-  let vdsat = @n.xdut.xmpass.nsg13_lv_pmos[vdss]
+  let vdsat = @n.xcopy.nsg13_lv_pmos[vdss]
   let margin = vsd - vdsat
-  echo "conveyor_op at $current A: WE $&v(we) V, pass gate $&swing V, I_B $&ib A, I_B' $&ibn A, pass $&ipass A, Vsd $&vsd V over Vdsat $&vdsat V"
   if lock > 5e-3
-    echo "conveyor_op: WE is more than 5 mV from VSET, the loop is not holding"
+    echo "conveyor_op at $current A: WE is more than 5 mV from VSET, the loop is not holding"
     set failed
   end
   if swing < 0.1 or swing > v(vdd) - 0.1
-    echo "conveyor_op: pass gate is at a rail"
+    echo "conveyor_op at $current A: pass gate is at a rail"
     set failed
   end
+
+  * hold WE where the loop put it and turn the pass device off, so that
+  * I_B flows into vhold and I_B' out of vsum
+  alter vhold dc = $&we_on
+  alter rhold = 1m
+  alter rjoin = 1e12
+  alter roff = 1m
+  op
+  let ib = i(vhold) - ($current)
+  let ibn = -i(vsum)
+  let ipass = {$run_on}.i(vsum) + ibn
+  alter rhold = 1e12
+  alter rjoin = 1m
+  alter roff = 1e12
+  let we = {$run_on}.we_on
+  let gate = {$run_on}.swing
+  let vsd = {$run_on}.vsd
+  let vdsat = {$run_on}.vdsat
+  if abs(v(we) - we) > 1e-6
+    echo "conveyor_op at $current A: vhold did not hold WE with the pass device off"
+    set failed
+  end
+  echo "conveyor_op at $current A: WE $&we V, pass gate $&gate V, I_B $&ib A, I_B' $&ibn A, pass $&ipass A, Vsd $&vsd V over Vdsat $&vdsat V"
 end
 
 * fail on a bad operating point or supply current

@@ -17,6 +17,11 @@ P_RING = (50.0, 77.5)
 RES_RING = (79.0, 100.5)
 HEIGHT = RES_RING[1]
 
+# set the OTA input pair (one of four halves, w and l) and the compensation cap
+PAIR = (3, 2)
+CC_SIDE = 6.6
+CC_ORIGIN = (250.0, 35.5)
+
 # set the P mirror row: dummy, then O (I_B), X (replica) and R (reference) fingers
 MIRROR_ORDER = "DOXXOXROXOOXD"
 MIRROR_X = 6.0
@@ -172,27 +177,39 @@ def draw_ota(sheet):
     jog(sheet, n1_x, mn4.gate_y, "Metal1", 35.2, "Metal2")
 
     # place the input pair as ABBA in its own ring, A = M1 on VSET, B = M2 on WE
-    sheet.ring(146.0, 37.0, 167.7, 46.5)
+    # Every gate bar is on top, so that the strips can drop to the tracks below
+    # whatever the finger size.
+    sheet.ring(146.0, 37.0, 167.7, 47.5)
     sheet.rect("Metal1", 166.95, ground - 0.1, 167.45, 37.5)
-    quad = [Transistor(sheet, "nmos", 150.0 + 3.68 * k, 40.5, 3, 2) for k in range(4)]  # 6u/2u each
+    quad = [Transistor(sheet, "nmos", 150.0 + 3.68 * k, 41.5, *PAIR) for k in range(4)]
     a1, b1, b2, a2 = quad
-    for device in (a1, a2):
+    for device in quad:
         device.connect_gates("top")
-    for device in (b1, b2):
-        device.connect_gates("bottom")
-    tail_y, f1_y, f2_y = 41.2, 42.0, 42.8
+    gate_y = a1.gate_y
+    tail_y, f1_y, f2_y = 40.7, 39.9, 39.1
     for device, source, drain in ((a1, 0, 1), (b1, 0, 1), (b2, 1, 0), (a2, 1, 0)):
+        drain_y = f1_y if device in (a1, a2) else f2_y
+        device.extend([source], tail_y)
+        device.extend([drain], drain_y)
         device.via_strips([source], tail_y)
-        device.via_strips([drain], f1_y if device in (a1, a2) else f2_y)
+        device.via_strips([drain], drain_y)
     sheet.wire("Metal2", 149.0, tail_y, a2.x(1), tail_y, 0.4)
     sheet.wire("Metal2", a1.x(1), f1_y, a2.x(0), f1_y, 0.4)
-    sheet.wire("Metal2", b1.x(1), f2_y, b2.x(0), f2_y, 0.4)
-    sheet.wire("Metal1", 148.2, a1.gate_y, a2.right(), a1.gate_y, 0.26)
-    sheet.wire("Metal1", b1.left(), b1.gate_y, 165.2, b1.gate_y, 0.26)
+    sheet.wire("Metal2", b1.x(1), f2_y, 164.5, f2_y, 0.4)
 
-    # take VSET out of the A gates
-    riser(sheet, 148.2, a1.gate_y, "Metal1", 47.0, "Metal3")
+    # join the A gates over the B gates on Metal2, and take VSET out
+    jumper_y = gate_y + 0.8
+    for device in (a1, a2):
+        x = (device.left() + device.right()) / 2
+        jog(sheet, x, gate_y, "Metal1", jumper_y, "Metal2")
+    sheet.wire("Metal2", 148.2, jumper_y, (a2.left() + a2.right()) / 2, jumper_y, 0.4)
+    riser(sheet, 148.2, jumper_y, "Metal2", 47.0, "Metal3")
     sheet.label("Metal3", 147.7, 46.0, 148.7, 47.0, "VSET")
+
+    # join the B gates on Metal1, and take WE down between them
+    we_x, we_y = 156.86, 38.3
+    sheet.wire("Metal1", b1.left(), gate_y, b2.right(), gate_y, 0.26)
+    riser(sheet, we_x, gate_y, "Metal1", we_y, "Metal2")
 
     # join the tail to the MT drains
     mt.via_strips([1, 3, 5], row + 0.5)
@@ -231,11 +248,11 @@ def draw_ota(sheet):
     mp1.via_strips([1, 3], fold_y)
     mp2.via_strips([1, 3], fold_y)
     sheet.wire("Metal2", mp1.x(1), fold_y, 155.0, fold_y, 0.4)
-    sheet.wire("Metal2", 157.0, fold_y, mp2.x(3), fold_y, 0.4)
+    sheet.wire("Metal2", mp2.x(1), fold_y, mp2.x(3), fold_y, 0.4)
     jog(sheet, mc1.x(0), fold_y, "Metal2", 56.5, "Metal1")
     jog(sheet, mc2.x(0), fold_y, "Metal2", 56.5, "Metal1")
     riser(sheet, 155.0, f1_y, "Metal2", fold_y, "Metal2")
-    riser(sheet, 157.0, f2_y, "Metal2", fold_y, "Metal2")
+    riser(sheet, 164.5, f2_y, "Metal2", fold_y, "Metal2")
 
     # join n1 to the MC1 drain
     riser(sheet, n1_x, 35.2, "Metal2", 59.0, "Metal2")
@@ -259,26 +276,28 @@ def draw_ota(sheet):
     riser(sheet, mb6.x(1), fold_y, "Metal1", mn1.gate_y, "Metal1")
 
     # draw CC beside the pair, top plate on OTA_OUT, bottom plate to the ring
-    sheet.pcell("cmim", 250.0, 35.5, w="6.6u", l="6.6u")
-    sheet.rect("TopMetal1", 255.5, 37.8, 261.05, 39.8)
-    sheet.via_stack(260.0, 38.8, "Metal5", "TopMetal1", 2, 2)
-    sheet.via_stack(260.0, 38.8, "Metal3", "Metal5", 2, 2)
-    sheet.rect("Metal5", 251.0, 32.5, 253.5, 35.3)
-    sheet.via_stack(252.25, 33.2, "Metal3", "Metal5", 2, 2)
-    riser(sheet, 252.25, 33.2, "Metal3", OTA_RING[0] + 0.5, "Metal1", 0.6)
+    x, y = CC_ORIGIN
+    side = CC_SIDE
+    exit_x, exit_y = x + side + 3.4, y + side / 2
+    sheet.pcell("cmim", x, y, w=f"{side}u", l=f"{side}u")
+    sheet.rect("TopMetal1", x + side - 1.1, exit_y - 0.85, exit_x + 1.05, exit_y + 0.85)
+    sheet.via_stack(exit_x, exit_y, "Metal5", "TopMetal1", 2, 2)
+    sheet.via_stack(exit_x, exit_y, "Metal3", "Metal5", 2, 2)
+    sheet.rect("Metal5", x + 1.0, y - 3.0, x + 3.5, y - 0.2)
+    sheet.via_stack(x + 2.25, y - 2.3, "Metal3", "Metal5", 2, 2)
+    riser(sheet, x + 2.25, y - 2.3, "Metal3", OTA_RING[0] + 0.5, "Metal1", 0.6)
 
     # join OTA_OUT: MN2 drain, MC2 drain and CC
-    out_y = 45.0
+    out_y = 46.6
     riser(sheet, mn2.x(1), middle, "Metal1", out_y, "Metal2")
-    sheet.wire("Metal2", mn2.x(1), out_y, 260.0, out_y, 0.4)
-    riser(sheet, 260.0, 38.8, "Metal3", out_y, "Metal2")
+    sheet.wire("Metal2", mn2.x(1), out_y, exit_x, out_y, 0.4)
+    riser(sheet, exit_x, exit_y, "Metal3", out_y, "Metal2")
     riser(sheet, mc2.x(1), out_y, "Metal2", 57.1, "Metal1")
     sheet.label("Metal3", mn2.x(1) - 0.5, 38.0, mn2.x(1) + 0.5, 39.0, "OTA_OUT")
 
     # carry WE from the B gates to the pass device
-    sheet.via_stack(165.2, b1.gate_y, "Metal1", "Metal2")
-    sheet.wire("Metal2", 165.2, b1.gate_y, 305.5, b1.gate_y, 0.4)
-    return b1.gate_y
+    sheet.wire("Metal2", we_x, we_y, 305.5, we_y, 0.4)
+    return we_y
 
 
 def draw_pass(sheet, we_y):
