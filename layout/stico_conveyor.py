@@ -280,7 +280,7 @@ def draw_ota(sheet):
     side = CC_SIDE
     exit_x, exit_y = x + side + 3.4, y + side / 2
     sheet.pcell("cmim", x, y, w=f"{side}u", l=f"{side}u")
-    sheet.rect("TopMetal1", x + side - 1.1, exit_y - 0.85, exit_x + 1.05, exit_y + 0.85)
+    sheet.rect("TopMetal1", x + 0.47, exit_y - 0.85, exit_x + 1.05, exit_y + 0.85)
     sheet.via_stack(exit_x, exit_y, "Metal5", "TopMetal1", 2, 2)
     sheet.via_stack(exit_x, exit_y, "Metal3", "Metal5", 2, 2)
     sheet.rect("Metal5", x + 1.0, y - 3.0, x + 3.5, y - 0.2)
