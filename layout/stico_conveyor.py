@@ -15,7 +15,6 @@ OTA_RING = (29.5, 48.5)
 WELL = (49.5, 78.0)
 P_RING = (50.0, 77.5)
 RES_RING = (79.0, 100.5)
-HEIGHT = RES_RING[1]
 
 # set the OTA input pair (one of four halves, w and l) and the compensation cap
 PAIR = (3, 2)
@@ -74,6 +73,8 @@ def draw_rails(sheet):
     sheet.rect("NWell", 1.5, WELL[0], WIDTH - 1.5, WELL[1])
     sheet.ring(2.0, P_RING[0], WIDTH - 2.0, P_RING[1], well_tap=True)
     sheet.ring(2.0, RES_RING[0], WIDTH - 2.0, RES_RING[1])
+
+    # tie the resistor ring to VSS over the well
     riser(sheet, 2.5, 40.0, "Metal1", 90.0, "Metal1", 0.5)
 
     sheet.label("Metal2", 0.0, VSS_RAIL[0], 4.0, VSS_RAIL[1], "VSS")
@@ -366,7 +367,7 @@ def draw_mirror(sheet):
 def draw_p_resistors(sheet):
     # stack the P rhigh, interdigitated: RPO and RPX on each side of RP3
     ends = {}
-    for k, name in enumerate(P_STACK):
+    for k in range(len(P_STACK)):
         left, right = resistor(sheet, P_STACK_X, P_STACK_Y + 2.0 * k)
         ends[k] = (left, right)
     left_x = ends[0][0][0]
