@@ -37,6 +37,8 @@ rhold we_hold we 1e12
 * The extracted leaf is flat and its device names change with each
 * extraction, so the pass device's Vdsat is read from a copy of it on the
 * bench, driven through ideal buffers at the GATE, WE and SUM pin voltages.
+* With mismatch samples the copy takes a draw of its own, so the margin
+* then describes a second device at the same bias.
 ecopys copy_s 0 we 0 1
 ecopyg copy_g 0 pass_gate 0 1
 ecopyd copy_d 0 sum 0 1

@@ -187,7 +187,7 @@ def draw_ota(sheet):
     for device in quad:
         device.connect_gates("top")
     gate_y = a1.gate_y
-    tail_y, f1_y, f2_y = 40.7, 39.9, 39.1
+    tail_y, f1_y, f2_y = 40.8, 39.8, 38.8
     for device, source, drain in ((a1, 0, 1), (b1, 0, 1), (b2, 1, 0), (a2, 1, 0)):
         drain_y = f1_y if device in (a1, a2) else f2_y
         device.extend([source], tail_y)
@@ -207,10 +207,11 @@ def draw_ota(sheet):
     riser(sheet, 148.2, jumper_y, "Metal2", 47.0, "Metal3")
     sheet.label("Metal3", 147.7, 46.0, 148.7, 47.0, "VSET")
 
-    # join the B gates on Metal1, and take WE down between them
-    we_x, we_y = 156.86, 38.3
+    # join the B gates on Metal1, and take WE up between them to the I_B drains
+    # WE rises away from the pair's drain tracks, because its coupling to f2
+    # cost more OTA bandwidth than any other wire.
     sheet.wire("Metal1", b1.left(), gate_y, b2.right(), gate_y, 0.26)
-    riser(sheet, we_x, gate_y, "Metal1", we_y, "Metal2")
+    riser(sheet, 156.86, gate_y, "Metal1", TRACK["WE"], "Metal2")
 
     # join the tail to the MT drains
     mt.via_strips([1, 3, 5], row + 0.5)
@@ -225,8 +226,8 @@ def draw_ota(sheet):
     mb5 = Transistor(sheet, "pmos", 99.0, row, 0.3, 10)
     mb6 = Transistor(sheet, "pmos", 112.0, row, 0.5, 5)
     mb3 = Transistor(sheet, "pmos", 119.0, row, 0.5, 5)
-    mp1 = Transistor(sheet, "pmos", 130.0, row, 2, 5, 4)
-    mp2 = Transistor(sheet, "pmos", 154.0, row, 2, 5, 4)
+    mp1 = Transistor(sheet, "pmos", 134.0, row, 2, 5, 4)
+    mp2 = Transistor(sheet, "pmos", 158.0, row, 2, 5, 4)
     for device in (mb5, mb6, mb3, mp1, mp2):
         device.connect_gates("top")
     for device in (mb5, mb6, mb3):
@@ -238,8 +239,8 @@ def draw_ota(sheet):
     sheet.wire("Metal1", mb6.left(), mb6.gate_y, mp2.right(), mp2.gate_y, 0.26)
 
     # place the PMOS cascodes MC1 and MC2 over the fold sources
-    mc1 = Transistor(sheet, "pmos", 140.0, 55.5, 2, 0.5)
-    mc2 = Transistor(sheet, "pmos", 165.0, 55.5, 2, 0.5)
+    mc1 = Transistor(sheet, "pmos", 144.0, 55.5, 2, 0.5)
+    mc2 = Transistor(sheet, "pmos", 168.0, 55.5, 2, 0.5)
     for device in (mc1, mc2):
         device.connect_gates("top")
     sheet.wire("Metal1", mc1.left(), mc1.gate_y, mc2.right(), mc2.gate_y, 0.26)
@@ -248,11 +249,11 @@ def draw_ota(sheet):
     fold_y = row + 0.25
     mp1.via_strips([1, 3], fold_y)
     mp2.via_strips([1, 3], fold_y)
-    sheet.wire("Metal2", mp1.x(1), fold_y, 155.0, fold_y, 0.4)
+    sheet.wire("Metal2", mp1.x(1), fold_y, a1.x(1), fold_y, 0.4)
     sheet.wire("Metal2", mp2.x(1), fold_y, mp2.x(3), fold_y, 0.4)
     jog(sheet, mc1.x(0), fold_y, "Metal2", 56.5, "Metal1")
     jog(sheet, mc2.x(0), fold_y, "Metal2", 56.5, "Metal1")
-    riser(sheet, 155.0, f1_y, "Metal2", fold_y, "Metal2")
+    riser(sheet, a1.x(1), f1_y, "Metal2", fold_y, "Metal2")
     riser(sheet, 164.5, f2_y, "Metal2", fold_y, "Metal2")
 
     # join n1 to the MC1 drain
@@ -268,10 +269,10 @@ def draw_ota(sheet):
     # route vcp from the MB4 drain to MB5 and the cascode gates
     riser(sheet, mb4.x(1), 33.5, "Metal1", 48.2, "Metal2")
     sheet.wire("Metal2", mb4.x(1), 48.2, 105.0, 48.2, 0.4)
-    riser(sheet, 105.0, 48.2, "Metal2", 59.8, "Metal2")
+    riser(sheet, 105.0, 48.2, "Metal2", 60.8, "Metal2")
     sheet.via_stack(105.0, mb5.gate_y, "Metal1", "Metal3")
-    sheet.wire("Metal2", 105.0, 59.8, 145.0, 59.8, 0.4)
-    jog(sheet, 145.0, mc1.gate_y, "Metal1", 59.8, "Metal2")
+    sheet.wire("Metal2", 105.0, 60.8, 160.0, 60.8, 0.4)
+    jog(sheet, 160.0, mc1.gate_y, "Metal1", 60.8, "Metal2")
 
     # route vcn from the MB6 drain down to MB7 and the NMOS cascode gates
     riser(sheet, mb6.x(1), fold_y, "Metal1", mn1.gate_y, "Metal1")
@@ -296,12 +297,7 @@ def draw_ota(sheet):
     riser(sheet, mc2.x(1), out_y, "Metal2", 57.1, "Metal1")
     sheet.label("Metal3", mn2.x(1) - 0.5, 38.0, mn2.x(1) + 0.5, 39.0, "OTA_OUT")
 
-    # carry WE from the B gates to the pass device
-    sheet.wire("Metal2", we_x, we_y, 305.5, we_y, 0.4)
-    return we_y
-
-
-def draw_pass(sheet, we_y):
+def draw_pass(sheet):
     # place MPASS in its own well, ringed by taps on WE
     sheet.rect("NWell", 304.5, 34.5, 317.5, 46.5)
     sheet.ring(305.0, 35.0, 317.0, 46.0, well_tap=True)
@@ -318,7 +314,7 @@ def draw_pass(sheet, we_y):
     # take GATE out, and WE up to the I_B drains
     riser(sheet, mpass.x(1), mpass.gate_y, "Metal1", 45.0, "Metal3")
     sheet.label("Metal3", mpass.x(1) - 0.5, 44.0, mpass.x(1) + 0.5, 45.0, "GATE")
-    riser(sheet, 305.5, we_y, "Metal1", TRACK["WE"], "Metal2")
+    riser(sheet, 305.5, 38.3, "Metal1", TRACK["WE"], "Metal2")
     sheet.label("Metal3", 305.0, 52.0, 306.0, 53.0, "WE")
 
 
@@ -405,8 +401,8 @@ def main(path):
     sheet = Sheet(layout, "stico_conveyor")
     draw_rails(sheet)
     draw_sink(sheet)
-    we_y = draw_ota(sheet)
-    draw_pass(sheet, we_y)
+    draw_ota(sheet)
+    draw_pass(sheet)
     draw_mirror(sheet)
     draw_p_resistors(sheet)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
