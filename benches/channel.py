@@ -2,23 +2,23 @@
 """Stico channel bench"""
 
 import argparse
-import fcntl
+import json
 import os
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+import runner  # noqa: E402
 from model import meas, stico  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 PERIOD = meas.PERIOD_S
 RESET_CYCLES = 4
-ERROR_WORDS = ("error", "timestep too small", "singular matrix", "aborted", "no such vector")
 
 
 # Solver settings of the step decks, the same at every corner. reltol=1e-5
@@ -67,58 +67,17 @@ cbit bit 0 50f
 * solver settings, written by the bench
 .option {options}
 
-.save v(clk) v(rst_n) v(we) v(bit) v(xch.vint) v(xch.sum) v(xch.vsum) v(xch.d) i(vdd)
+.save v(clk) v(rst_n) v(we) v(bit) v(xch.vint) v(xch.vth) v(xch.sum) v(xch.vsum) v(xch.d) i(vdd)
 .control
 tran 10n {stop} 0 {max_step}
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(clk) v(we) v(xch.vint) v(xch.sum) v(xch.vsum) v(xch.d) i(vdd)
+wrdata {data} v(clk) v(we) v(xch.vint) v(xch.vth) v(xch.sum) v(xch.vsum) v(xch.d) i(vdd)
 echo "step {name} done"
 .endc
 .end
 """
 
-IREF_DECK = """* channel DAC currents and C_INT
-.include {header}
-.include {netlist}
-
-* bias, DAC and integrator in the channel's order, so that a mismatch
-* sample draws the same devices as the channel decks
-xbias vdd vss vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
-xcore vdd vss sum_hold vsum vint_c int_out_c rst_n iinta d d_b vdump idacp idacn stico_core
-
-* supplies and receivers of the other bias outputs
-vdd vdd 0 {vdd}
-vss vss 0 0
-rconvp vdd iconvp 1meg
-rconva iconva 0 1meg
-
-* SUM held at VSUM; the ammeter reads the DAC current into it
-esum sum_e 0 vsum 0 1
-vsumamp sum_e sum_hold 0
-
-* DAC drive: source into SUM first, then sink
-vd d_src 0 pwl(0 0 {switch} 0 {switch_end} {vdd})
-rd d_src d 1k
-vdb db_src 0 pwl(0 {vdd} {switch} {vdd} {switch_end} 0)
-rdb db_src d_b 1k
-vrst rst_n 0 {vdd}
-
-* C_INT seen from SUM with VINT driven and INT_OUT left open
-vintac vint_c 0 dc {vint_dc} ac 1
-
-.control
-tran 20n {stop} 0 100n
-meas tran isource avg i(vsumamp) from={source_from} to={source_to}
-meas tran isink avg i(vsumamp) from={sink_from} to={sink_to}
-echo "iref_source_a = $&isource"
-echo "iref_sink_a = $&isink"
-ac lin 1 1k 1k
-let cint = mag(i(vsumamp))/(2*pi*1e3)
-echo "cint_f = $&cint"
-.endc
-.end
-"""
 
 
 def breakpoint_sources(half, period, reset_end):
@@ -168,59 +127,8 @@ def parse():
     return parser.parse_args()
 
 
-def environment(bench="channel"):
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"{bench}: not run by signoff, {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
-
-
-def take_slot():
-    """Hold one of the machine's ngspice slots, shared by every channel bench that runs at once."""
-    folder = ROOT / "build" / "ngspice_slots"
-    folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for number in range(os.cpu_count() or 1):
-            handle = open(folder / str(number), "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except BlockingIOError:
-                handle.close()
-        time.sleep(2)
-
-
-def run_deck(path):
-    """Run one deck in a slot; any error line or exit code fails it."""
-    slot = take_slot()
-    try:
-        started = time.monotonic()
-        log = path.with_suffix(".log")
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT,
-                                  cwd=path.parent)
-    finally:
-        slot.close()
-    output = log.read_text(errors="replace")
-    # a singular matrix that gmin stepping recovers is only a warning
-    bad = [line for line in output.splitlines() if any(word in line.lower() for word in ERROR_WORDS)
-           and not line.startswith("Warning: singular matrix")]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"{path.name} failed (exit {done.returncode}): {' | '.join(bad[:2])}")
-    return output, time.monotonic() - started
-
-
-def figure(text, name):
-    for line in text.splitlines():
-        words = line.replace("=", " = ").split()
-        if len(words) == 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    raise RuntimeError(f"no {name} in the log")
-
-
 def step_result(data_path, input_na, iref_source, iref_sink, cint, vdd, settle, cycles):
-    names = ["v(clk)", "v(we)", "v(xch.vint)", "v(xch.sum)", "v(xch.vsum)", "v(xch.d)"]
+    names = ["v(clk)", "v(we)", "v(xch.vint)", "v(xch.vth)", "v(xch.sum)", "v(xch.vsum)", "v(xch.d)"]
     time_s, signals = meas.read_wrdata(data_path, names)
     clock = meas.crossings(time_s, signals["v(clk)"], vdd / 2, rising=True)
     bit_edges = np.concatenate([
@@ -239,7 +147,7 @@ def step_result(data_path, input_na, iref_source, iref_sink, cint, vdd, settle, 
     estimate = meas.mean_input(edges, bits, charge[0], charge[-1], iref_source, iref_sink)
     window = (time_s >= edges[0]) & (time_s <= edges[-1])
     we = np.trapezoid(signals["v(we)"][window], time_s[window]) / (edges[-1] - edges[0])
-    vint = signals["v(xch.vint)"][window]
+    vint = signals["v(xch.vint)"][window] - signals["v(xch.vth)"][window]
     sum_node = signals["v(xch.sum)"][window] - signals["v(xch.vsum)"][window]
     return {"input": input_na * 1e-9, "estimate": estimate, "we": we, "delay": delay,
             "vint_min": float(vint.min()), "vint_max": float(vint.max()),
@@ -249,7 +157,7 @@ def step_result(data_path, input_na, iref_source, iref_sink, cint, vdd, settle, 
 
 def main():
     args = parse()
-    env = environment()
+    env = runner.environment("channel")
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     steps = [float(word) for word in args.steps.split(",")]
@@ -272,36 +180,34 @@ def main():
         decks.append((value, deck))
 
     # run the block decks of the model, or the DAC deck alone, beside the steps, one thread each
-    import sndr  # imported here, because sndr imports this module
     print(f"channel: {len(decks)} steps of {args.cycles} cycles and the "
           f"{'DAC deck' if args.no_model else 'block decks of the model'}", flush=True)
     with ThreadPoolExecutor(max_workers=len(decks) + 1) as pool:
         if args.no_model:
             iref_deck = folder / "iref.sp"
-            iref_deck.write_text(IREF_DECK.format(
-                **common, switch="30u", switch_end="30.005u", stop="60u", source_from="20u", source_to="29u",
-                sink_from="50u", sink_to="59u", vint_dc=vdd / 2))
-            block_job = pool.submit(run_deck, iref_deck)
+            iref_deck.write_text(blocks.iref_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd))
+            block_job = pool.submit(runner.run_deck, iref_deck)
         else:
-            block_job = pool.submit(sndr.model_parameters, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd,
+            block_job = pool.submit(blocks.model_parameters, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd,
                                     folder, False, "channel")
-        step_jobs = [(value, pool.submit(run_deck, deck)) for value, deck in decks]
+        step_jobs = [(value, pool.submit(runner.run_deck, deck)) for value, deck in decks]
         try:
             block = block_job.result()
             times = {}
             for value, job in step_jobs:
-                _, seconds = job.result()
+                _, seconds, wait = job.result()
                 times[value] = seconds
-                print(f"channel: step {value:+.0f} nA took {seconds:.0f} s", flush=True)
+                print(f"channel: step {value:+.0f} nA took {seconds:.0f} s after {wait:.0f} s in the queue",
+                      flush=True)
         except (RuntimeError, stico.ModelError) as error:
             sys.exit(f"channel: {error}")
 
     # measure
     if args.no_model:
         params = None
-        iref_source = -figure(block[0], "iref_source_a")
-        iref_sink = figure(block[0], "iref_sink_a")
-        cint = figure(block[0], "cint_f")
+        iref_source = -runner.figure(block[0], "iref_source_a")
+        iref_sink = runner.figure(block[0], "iref_sink_a")
+        cint = runner.figure(block[0], "cint_f")
     else:
         params = block[0]
         iref_source, iref_sink, cint = params.iref_source, params.iref_sink, params.c_int
@@ -315,15 +221,16 @@ def main():
         sys.exit(f"channel: {error}")
     for result in results:
         print(f"channel: input {result['input'] * 1e9:+7.1f} nA  estimate {result['estimate'] * 1e9:+8.3f} nA  "
-              f"ones {result['ones']:.3f}  WE {result['we']:.5f} V  VINT {result['vint_min']:.3f} to "
-              f"{result['vint_max']:.3f} V  SUM-VSUM {result['sum_min'] * 1e3:+.1f} to {result['sum_max'] * 1e3:+.1f} mV  "
+              f"ones {result['ones']:.3f}  WE {result['we']:.5f} V  VINT-VTH {result['vint_min']:+.3f} to "
+              f"{result['vint_max']:+.3f} V  SUM-VSUM {result['sum_min'] * 1e3:+.1f} to {result['sum_max'] * 1e3:+.1f} mV  "
               f"delay {result['delay'] * 1e9:.1f} ns")
     inputs = [result["input"] for result in results]
     estimates = [result["estimate"] for result in results]
     zero = results[steps.index(0.0)]
     print(f"channel: Iref source {iref_source * 1e9:.2f} nA, sink {iref_sink * 1e9:.2f} nA, C_INT {cint * 1e12:.3f} pF")
-    print(f"gain_error_pct = {meas.gain_error_pct(inputs, estimates, iref):.4f}")
-    print(f"we_shift_mv = {meas.worst_shift(inputs, [r['we'] for r in results]) * 1e3:.4f}")
+    if len(results) > 1:
+        print(f"gain_error_pct = {meas.gain_error_pct(inputs, estimates, iref):.4f}")
+        print(f"we_shift_mv = {meas.worst_shift(inputs, [r['we'] for r in results]) * 1e3:.4f}")
     print(f"we_offset_mv = {(zero['we'] - args.vset) * 1e3:.4f}")
     print(f"iref_na = {iref * 1e9:.3f}")
     print(f"offset_na = {zero['estimate'] * 1e9:.4f}")
@@ -334,21 +241,40 @@ def main():
     print(f"sum_high_mv = {max(r['sum_max'] for r in results) * 1e3:.2f}")
     print(f"tau_d_ns = {np.median([r['delay'] for r in results]) * 1e9:.2f}")
     print(f"step_seconds = {max(times.values()):.0f}")
+    print(f"channel: {runner.cpu_seconds():.0f} CPU-seconds in ngspice")
 
     # run the noiseless model on the same inputs
     if params is None:
         return
-    worst = 0.0
+    record = {"source": f"channel bench, corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, revision "
+                        f"{runner.revision()}", "settle": args.settle, "cycles": args.cycles,
+              "full_scale": iref, "parameters": block[1], "steps": results}
+    (folder / "steps.json").write_text(json.dumps(record, indent=1) + "\n")
+    worst = {"estimate": 0.0, "ones": 0.0, "vint": 0.0, "sum": 0.0}
     for result in results:
-        model = stico.mean_current(params, result["input"], settle=args.settle, cycles=args.cycles)
-        error = (model - result["estimate"]) / iref * 100.0
-        worst = max(worst, abs(error))
-        print(f"channel: input {result['input'] * 1e9:+7.1f} nA  model {model * 1e9:+8.3f} nA  "
-              f"transistors {result['estimate'] * 1e9:+8.3f} nA  difference {error:+.4f}% FS")
+        model = stico.step_figures(params, result["input"], settle=args.settle, cycles=args.cycles)
+        differences = model_differences(model, result, iref)
+        worst = {name: max(worst[name], abs(value)) for name, value in differences.items()}
+        print(f"channel: input {result['input'] * 1e9:+7.1f} nA  model {model['estimate'] * 1e9:+8.3f} nA, "
+              f"ones {model['ones']:.3f}, VINT-VTH {model['vint_min']:+.3f} to {model['vint_max']:+.3f} V, "
+              f"SUM-VSUM {model['sum_min'] * 1e3:+.1f} to {model['sum_max'] * 1e3:+.1f} mV  "
+              f"difference {differences['estimate']:+.4f}% FS")
     print(f"channel: model with tau_D {params.tau_d * 1e9:.1f} ns, transition charge "
           f"{params.charge_rise * 1e15:+.3f}/{params.charge_fall * 1e15:+.3f} fC, VINT range "
-          f"{params.range_low:+.3f} to {params.range_high:+.3f} V, from the block decks")
-    print(f"model_error_pct = {worst:.4f}")
+          f"{params.range_low:+.3f} to {params.range_high:+.3f} V, SUM window {params.sum_low * 1e3:+.0f} to "
+          f"{params.sum_high * 1e3:+.0f} mV, from the block decks")
+    print(f"model_error_pct = {worst['estimate']:.4f}")
+    print(f"model_ones_error = {worst['ones']:.4f}")
+    print(f"model_vint_mv = {worst['vint'] * 1e3:.2f}")
+    print(f"model_sum_mv = {worst['sum'] * 1e3:.2f}")
+
+
+def model_differences(model, result, full_scale):
+    """Model less transistors for one step: mean input in % FS, ones density, and the worst end of VINT and SUM."""
+    return {"estimate": (model["estimate"] - result["estimate"]) / full_scale * 100.0,
+            "ones": model["ones"] - result["ones"],
+            "vint": max(abs(model["vint_min"] - result["vint_min"]), abs(model["vint_max"] - result["vint_max"])),
+            "sum": max(abs(model["sum_min"] - result["sum_min"]), abs(model["sum_max"] - result["sum_max"]))}
 
 
 if __name__ == "__main__":

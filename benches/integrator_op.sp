@@ -107,6 +107,9 @@ let vnow = 0
 let gprev = 0
 let vprev = 0
 let vedge = 0
+let vedge20 = 0
+let vint_lo20 = 0
+let vint_hi20 = 0
 let vhold = 0
 let drive = 0
 let level = 0
@@ -133,8 +136,9 @@ if dsum gt 5m
 end
 
 * Step VINT away from VTH in 20 mV steps, each side, until the gain is
-* under 40 dB and VINT is at least 0.30 V out. Each step is an op and
-* one AC point at 1 mHz.
+* under 20 dB and VINT is at least 0.30 V out. Each step is an op and
+* one AC point at 1 mHz. The 40 dB edge bounds the row's range; the 20 dB
+* edge, where SUM still moves by a tenth of VINT, bounds the model's.
 while nside lt 2
   let n = 0
   let done = 0
@@ -165,10 +169,13 @@ while nside lt 2
       end
       let vedge = vprev + (vnow - vprev)*(gprev - 40)/(gprev - gnow)
     end
+    if gnow lt 20 and vedge20 eq 0
+      let vedge20 = vprev + (vnow - vprev)*(gprev - 20)/(gprev - gnow)
+    end
     let gprev = gnow
     let vprev = vnow
     let n = n + 1
-    if vedge ne 0 and n gt 15
+    if vedge20 ne 0 and n gt 15
       let done = 1
     end
     if target + side*step lt vmin_scan or target + side*step gt vmax_scan
@@ -178,12 +185,18 @@ while nside lt 2
   if vedge eq 0
     let vedge = vprev
   end
+  if vedge20 eq 0
+    let vedge20 = vprev
+  end
   if side gt 0
     let vint_hi = vedge
+    let vint_hi20 = vedge20
   else
     let vint_lo = vedge
+    let vint_lo20 = vedge20
   end
   let vedge = 0
+  let vedge20 = 0
   let side = -1
   let nside = nside + 1
 end
@@ -270,6 +283,8 @@ if gain_hi lt gain_db_min
 end
 let vint_hi_v = vint_hi
 let vint_lo_v = vint_lo
+let vint_hi20_v = vint_hi20
+let vint_lo20_v = vint_lo20
 let sum_dev_mv = 1e3*sum_dev
 let sum_pos_mv = 1e3*dev_pos
 let sum_neg_mv = 1e3*dev_neg
@@ -279,6 +294,8 @@ echo "gain_db_hi = $&gain_db_hi"
 echo "gain_db_min = $&gain_db_min"
 echo "vint_hi_v = $&vint_hi_v"
 echo "vint_lo_v = $&vint_lo_v"
+echo "vint_hi20_v = $&vint_hi20_v"
+echo "vint_lo20_v = $&vint_lo20_v"
 echo "sum_dev_mv = $&sum_dev_mv"
 echo "sum_pos_mv = $&sum_pos_mv"
 echo "sum_neg_mv = $&sum_neg_mv"

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import channel  # noqa: E402
+import runner  # noqa: E402
 from model import meas  # noqa: E402
 
 CYCLES = 32
@@ -34,18 +35,20 @@ def decimator_deck(env, folder):
     """The decimator deck with the corner's header and its synthesised netlist."""
     if not DECIMATOR_NETLIST.exists():
         raise RuntimeError(f"{DECIMATOR_NETLIST.relative_to(ROOT)} is missing; run make netlists")
-    lines = (ROOT / "benches" / "decimator_power.sp").read_text().splitlines()
     include = ".include build/decimator/stico_sinc2.spice"
-    if include not in lines:
-        raise RuntimeError("the decimator deck does not include its netlist")
-    lines[lines.index(include)] = f".include {DECIMATOR_NETLIST}"
+
+    def locate(text):
+        if include not in text.splitlines():
+            raise RuntimeError("the decimator deck does not include its netlist")
+        return text.replace(include, f".include {DECIMATOR_NETLIST}", 1)
+
     deck = folder / "decimator.sp"
-    deck.write_text("\n".join([lines[0], f".include {env['SIGNOFF_HEADER']}", *lines[1:]]) + "\n")
+    deck.write_text(runner.block_deck("decimator_power.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], locate))
     return deck
 
 
 def main():
-    env = channel.environment("power")
+    env = runner.environment("power")
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     try:
@@ -57,20 +60,20 @@ def main():
     # run the channel and the decimator side by side, one thread each
     print(f"power: {CYCLES} channel cycles at zero input, and the decimator alone", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(channel.run_deck, deck) for name, deck in (("analog", analog),
+        jobs = {name: pool.submit(runner.run_deck, deck) for name, deck in (("analog", analog),
                                                                               ("decimator", decimator))}
         try:
             logs = {}
             for name, job in jobs.items():
-                logs[name], seconds = job.result()
-                print(f"power: {name} deck took {seconds:.0f} s", flush=True)
+                logs[name], seconds, wait = job.result()
+                print(f"power: {name} deck took {seconds:.0f} s after {wait:.0f} s in the queue", flush=True)
         except RuntimeError as error:
             sys.exit(f"power: {error}")
 
     # average the supply current over whole cycles after reset
     try:
         time, signals = meas.read_wrdata(folder / "analog.txt", ["i(vdd)"])
-        decimator_uw = channel.figure(logs["decimator"], "decimator_uw")
+        decimator_uw = runner.figure(logs["decimator"], "decimator_uw")
     except (meas.MeasurementError, RuntimeError) as error:
         sys.exit(f"power: {error}")
     stop = reset_end + CYCLES * channel.PERIOD
@@ -85,6 +88,7 @@ def main():
     print(f"analog_uw = {analog_uw:.3f}")
     print(f"decimator_uw = {decimator_uw:.3f}")
     print(f"total_uw = {analog_uw + decimator_uw:.3f}")
+    print(f"power: {runner.cpu_seconds():.0f} CPU-seconds in ngspice")
 
 
 if __name__ == "__main__":

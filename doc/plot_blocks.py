@@ -20,10 +20,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib import ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+import runner  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast")
 CURRENTS = np.linspace(-250e-9, 250e-9, 11)
 SWEEP_LINE = "foreach current 0 250e-9 -250e-9"
-NOISE_LINE = "noise v(vint) iredox dec 20 1 1.5k 1"
 
 
 def bench_deck(bench, corner):
@@ -38,13 +42,13 @@ def bench_deck(bench, corner):
     return deck
 
 
-def run_copy(deck, name, old, new):
-    """Run a copy of a deck with one line replaced and return its log."""
-    text = deck.read_text()
-    if old not in text:
-        sys.exit(f"plot_blocks: {deck} has no line '{old}'")
+def run_copy(deck, name, edit):
+    """Run an edited copy of a deck and return its log."""
     copy = deck.with_name(name)
-    copy.write_text(text.replace(old, new, 1))
+    try:
+        copy.write_text(edit(deck.read_text()))
+    except RuntimeError as error:
+        sys.exit(f"plot_blocks: {deck}: {error}")
 
     # take the run's OSDI models along
     init = deck.parents[3] / "spice" / ".spiceinit"
@@ -65,38 +69,33 @@ def margins(log):
     return np.array(currents), np.array(values)
 
 
-def density(path):
-    """Frequency and input-referred noise density from a wrdata file."""
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] < 2 or len(data) < 10:
-        sys.exit(f"plot_blocks: {path} holds no noise spectrum")
-    return data[:, 0], data[:, 1]
-
-
-def revision():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
-
-
 def main():
-    source = f"signoff sim at revision {revision()}, core extracted"
+    source = f"signoff sim at revision {runner.revision()}, core extracted"
     sweep = " ".join(f"{value:.4g}" for value in CURRENTS)
+
+    def sweep_edit(text):
+        if SWEEP_LINE not in text:
+            raise RuntimeError(f"no line '{SWEEP_LINE}'")
+        return text.replace(SWEEP_LINE, f"foreach current {sweep}", 1)
+
     pm_figure, pm_axes = plt.subplots(figsize=(6, 3.5))
     noise_figure, noise_axes = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
 
         # sweep the conveyor's input current
         deck = bench_deck("conveyor_stb", corner)
-        currents, values = margins(run_copy(deck, "sweep.sp", SWEEP_LINE, f"foreach current {sweep}"))
+        currents, values = margins(run_copy(deck, "sweep.sp", sweep_edit))
         order = np.argsort(currents)
         pm_axes.plot(currents[order] * 1e9, values[order], marker="o", label=corner)
         print(f"plot_blocks: conveyor PM at {corner} {values.min():.1f} to {values.max():.1f} deg", flush=True)
 
         # write the noise density of the both-halves case
         deck = bench_deck("noise", corner)
-        run_copy(deck, "density.sp", NOISE_LINE,
-                 NOISE_LINE + "\n  setplot previous\n  wrdata density_$case inoise_spectrum\n  setplot next")
-        frequency, value = density(deck.parent / "density_1")
+        run_copy(deck, "density.sp", blocks.add_density_dump)
+        try:
+            frequency, value = blocks.read_density(deck.parent / "density_both.txt")
+        except RuntimeError as error:
+            sys.exit(f"plot_blocks: {error}")
         noise_axes.loglog(frequency, value * 1e12, label=corner)
 
     pm_axes.axhline(55, color="grey", linestyle="--", linewidth=0.8)

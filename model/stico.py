@@ -43,6 +43,7 @@ class Parameters:
     noise_flicker: float
     gain_noise_white: float
     gain_noise_flicker: float
+    input_offset: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -72,6 +73,7 @@ class Parameters:
             ("noise_flicker", self.noise_flicker >= 0.0),
             ("gain_noise_white", self.gain_noise_white >= 0.0),
             ("gain_noise_flicker", self.gain_noise_flicker >= 0.0),
+            ("input_offset", abs(self.input_offset) < 0.1 * min(self.iref_source, self.iref_sink)),
         ]
         bad = [name for name, good in checks if not good]
         if bad:
@@ -118,6 +120,8 @@ class Trace:
     vint: np.ndarray
     sum: np.ndarray
     update_delay: float
+    vint_cycle: np.ndarray
+    sum_cycle: np.ndarray
 
 
 def fit_density(frequency, density):
@@ -174,7 +178,7 @@ def run_loop(params, current, seed=1, falling_edge=False):
     rng = np.random.default_rng(seed)
     noise = shaped_noise(rng, p.noise_white, p.noise_flicker, cycles, runs)
     gain = 1.0 + shaped_noise(rng, p.gain_noise_white, p.gain_noise_flicker, cycles, runs)
-    drive = current + noise
+    drive = current + noise + p.input_offset
 
     # limit the charge where VINT ends its range and SUM leaves its window
     lowest = p.c_int * (p.reset_level - p.range_high + p.sum_low)
@@ -222,10 +226,13 @@ def run_loop(params, current, seed=1, falling_edge=False):
     vint = np.clip((p.reset_level - states / p.c_int) * follow, p.range_low, p.range_high)
     sum_node = states / p.c_int - p.reset_level + vint
     trace = Trace(bits=bits.astype(np.int8), charge=at_update, vint=np.stack([vint.min(axis=0), vint.max(axis=0)]),
-                  sum=np.stack([sum_node.min(axis=0), sum_node.max(axis=0)]), update_delay=delay)
+                  sum=np.stack([sum_node.min(axis=0), sum_node.max(axis=0)]), update_delay=delay,
+                  vint_cycle=np.stack([vint[:cycles], vint[cycles:]]), sum_cycle=np.stack([sum_node[:cycles],
+                                                                                          sum_node[cycles:]]))
     if single:
         trace.bits, trace.charge = trace.bits[:, 0], at_update[:, 0]
         trace.vint, trace.sum = trace.vint[:, 0], trace.sum[:, 0]
+        trace.vint_cycle, trace.sum_cycle = trace.vint_cycle[..., 0], trace.sum_cycle[..., 0]
     return trace
 
 
@@ -238,6 +245,27 @@ def mean_current(params, current, settle=32, cycles=256, seed=1, falling_edge=Fa
     bits = trace.bits[settle:settle + cycles]
     return meas.mean_input(edges, bits, trace.charge[settle], trace.charge[settle + cycles],
                            params.iref_source, params.iref_sink)
+
+
+def step_figures(params, current, settle=32, cycles=256, seed=1):
+    """Mean input, ones density and the VINT and SUM excursions over a step's window, as the channel bench reads them.
+
+    VINT is about VTH and SUM about VSUM. The excursions are taken at the
+    decision and update edges, where the model's piecewise-linear states
+    turn.
+    """
+    if settle < 0 or cycles < 1:
+        raise ModelError("settle must be 0 or more and the window one cycle at least")
+    trace = run_loop(params, np.full(settle + cycles + 1, float(current)), seed=seed)
+    edges = (np.arange(cycles + 1) + settle) * PERIOD + trace.update_delay
+    bits = trace.bits[settle:settle + cycles]
+    window = slice(settle, settle + cycles + 1)
+    vint = trace.vint_cycle[:, window]
+    sum_node = trace.sum_cycle[:, window]
+    return {"estimate": meas.mean_input(edges, bits, trace.charge[settle], trace.charge[settle + cycles],
+                                        params.iref_source, params.iref_sink),
+            "ones": float(bits.mean()), "vint_min": float(vint.min()), "vint_max": float(vint.max()),
+            "sum_min": float(sum_node.min()), "sum_max": float(sum_node.max())}
 
 
 def tone(frequency, length=FFT_LENGTH):
