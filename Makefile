@@ -13,7 +13,7 @@ STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 DECIMATOR_DIR := build/decimator
 
-.PHONY: all deps netlists layout test channel-long crossings signoff clean decimator-netlist
+.PHONY: all deps netlists layout test channel-long overload crossings signoff clean decimator-netlist
 
 all: netlists
 
@@ -54,8 +54,12 @@ test: deps netlists
 
 # the channel's 256-cycle steps at one corner
 CORNER ?= tt
-channel-long: deps netlists
+channel-long: deps netlists layout
 	signoff sim signoff/stico.toml channel_long --corner $(CORNER) --out build/signoff/channel_long_$(CORNER)
+
+# the overload steps at one corner
+overload: deps netlists layout
+	signoff sim signoff/stico.toml overload --corner $(CORNER) --out build/signoff/overload_$(CORNER)
 
 crossings: deps netlists
 	python3 benches/crossings.py --channel

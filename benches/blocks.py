@@ -11,6 +11,9 @@ from model import stico
 DAC_EDGES = 10
 NOISE_MARKER = "noise v(vint) iredox dec 20 1 1.5k 1"
 
+# the current steps of integrator_op's transient copy
+INTEGRATOR_STEP = 320e-9
+
 # The deck's own integrated noise and the fitted density must agree to this
 # fraction, or the density files were read from the wrong plot.
 NOISE_FIT_TOLERANCE = 0.10
@@ -181,6 +184,11 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr"):
     vint_low = runner.figure(logs["integrator_op"], "vint_lo20_v")
     gain_db = runner.figure(logs["integrator_op"], "gain_db_min")
 
+    # SUM's lift per ampere, from the integrator's excursions under its 320 nA steps
+    sum_lift = 0.5 * (runner.figure(logs["integrator_op"], "sum_pos_mv")
+                      + runner.figure(logs["integrator_op"], "sum_neg_mv")) * 1e-3
+    sum_resistance = sum_lift / INTEGRATOR_STEP
+
     # read the SUM window, the reset level and the conveyor's offset
     sum_low = runner.figure(logs["sum_window"], "sum_low_mv") * 1e-3
     sum_high = runner.figure(logs["sum_window"], "sum_high_mv") * 1e-3
@@ -207,6 +215,7 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr"):
         "iref_source": iref_source, "iref_sink": iref_sink, "c_int": c_int,
         "range_low": vint_low - vdd / 2, "range_high": vint_high - vdd / 2, "gain_db": gain_db,
         "sum_low": sum_low, "sum_high": sum_high, "reset_level": reset_level, "input_offset": input_offset,
+        "sum_resistance": sum_resistance,
         "offset": 1e-3, "tau_d": tau_d,
         "charge_rise": float(np.mean(rises)) * 1e-15, "charge_fall": float(np.mean(falls)) * 1e-15,
         "noise_white": white, "noise_flicker": flicker,

@@ -19,6 +19,7 @@ from model import meas, stico  # noqa: E402
 
 PERIOD = meas.PERIOD_S
 RESET_CYCLES = 4
+SWING_INPUT = 100e-9
 
 
 # Solver settings of the step decks, the same at every corner. reltol=1e-5
@@ -250,10 +251,10 @@ def main():
                         f"{runner.revision()}", "settle": args.settle, "cycles": args.cycles,
               "full_scale": iref, "parameters": block[1], "steps": results}
     (folder / "steps.json").write_text(json.dumps(record, indent=1) + "\n")
-    worst = {"estimate": 0.0, "ones": 0.0, "vint": 0.0, "sum": 0.0}
+    worst = {"estimate": 0.0, "ones": 0.0, "vint": 0.0, "sum": 0.0, "delay": 0.0}
     for result in results:
         model = stico.step_figures(params, result["input"], settle=args.settle, cycles=args.cycles)
-        differences = model_differences(model, result, iref)
+        differences = model_differences(model, result, iref, params.tau_d)
         worst = {name: max(worst[name], abs(value)) for name, value in differences.items()}
         print(f"channel: input {result['input'] * 1e9:+7.1f} nA  model {model['estimate'] * 1e9:+8.3f} nA, "
               f"ones {model['ones']:.3f}, VINT-VTH {model['vint_min']:+.3f} to {model['vint_max']:+.3f} V, "
@@ -265,16 +266,28 @@ def main():
           f"{params.sum_high * 1e3:+.0f} mV, from the block decks")
     print(f"model_error_pct = {worst['estimate']:.4f}")
     print(f"model_ones_error = {worst['ones']:.4f}")
-    print(f"model_vint_mv = {worst['vint'] * 1e3:.2f}")
+    print(f"model_vint_swing_mv = {worst['vint'] * 1e3:.2f}")
     print(f"model_sum_mv = {worst['sum'] * 1e3:.2f}")
+    print(f"model_delay_ns = {worst['delay'] * 1e9:.2f}")
 
 
-def model_differences(model, result, full_scale):
-    """Model less transistors for one step: mean input in % FS, ones density, and the worst end of VINT and SUM."""
+def model_differences(model, result, full_scale, tau_d):
+    """Model less transistors for one step.
+
+    The mean input is in % FS. VINT is compared on its swing, and only from
+    SWING_INPUT up, because near zero input the loop's idle pattern may
+    settle with a period of two or of four cycles, which doubles the swing
+    on a difference of a few millivolts. SUM is compared on both ends, and
+    the model's update delay against the loop delay read from the bit edges.
+    """
+    swing = 0.0
+    if abs(result["input"]) >= SWING_INPUT:
+        swing = (model["vint_max"] - model["vint_min"]) - (result["vint_max"] - result["vint_min"])
     return {"estimate": (model["estimate"] - result["estimate"]) / full_scale * 100.0,
             "ones": model["ones"] - result["ones"],
-            "vint": max(abs(model["vint_min"] - result["vint_min"]), abs(model["vint_max"] - result["vint_max"])),
-            "sum": max(abs(model["sum_min"] - result["sum_min"]), abs(model["sum_max"] - result["sum_max"]))}
+            "vint": swing,
+            "sum": max(abs(model["sum_min"] - result["sum_min"]), abs(model["sum_max"] - result["sum_max"])),
+            "delay": tau_d - result["delay"]}
 
 
 if __name__ == "__main__":

@@ -28,7 +28,7 @@ def parse():
     parser = argparse.ArgumentParser(description="Stico overload and recovery")
     parser.add_argument("--levels", default="1.1,1.3", help="overload inputs in units of the measured full scale")
     parser.add_argument("--overload", type=int, default=24, help="cycles of overload after reset")
-    parser.add_argument("--after", type=int, default=32, help="cycles at 0 nA after the overload")
+    parser.add_argument("--after", type=int, default=24, help="cycles at 0 nA after the overload")
     return parser.parse_args()
 
 
@@ -113,11 +113,12 @@ def main():
         current = np.r_[np.full(args.overload, level * full_scale), np.zeros(args.after + 1)]
         trace = stico.run_loop(params, current)
         model_vint = trace.vint_cycle[0][:cycles]
-        tail = slice(cycles - 16, cycles)
+        tail = slice(cycles - 8, cycles)
         found = recovery(vint, args.overload, (vint[tail].min(), vint[tail].max()), widen)
         model_found = recovery(model_vint, args.overload, (model_vint[tail].min(), model_vint[tail].max()), widen)
         held = slice(2, args.overload)
-        vint_error = max(abs(vint[held].min() - model_vint[held].min()), abs(vint[held].max() - model_vint[held].max()))
+        clipped = slice(args.overload - 4, args.overload)
+        vint_error = abs(vint[clipped].mean() - model_vint[clipped].mean())
         ones_error = abs(bits[held].mean() - trace.bits[held].mean())
         print(f"overload: {level:.1f} FS ({level * full_scale * 1e9:.1f} nA): transistors hold VINT-VTH "
               f"{vint[held].min():+.3f} to {vint[held].max():+.3f} V, SUM-VSUM {sum_node[held].min() * 1e3:+.1f} to "
@@ -134,7 +135,7 @@ def main():
     print(f"overload: {runner.cpu_seconds():.0f} CPU-seconds in ngspice")
     print(f"recovery_cycles = {worst['recovery']}")
     print(f"model_recovery_error = {worst['model_recovery']}")
-    print(f"model_vint_mv = {worst['vint'] * 1e3:.2f}")
+    print(f"model_clip_mv = {worst['vint'] * 1e3:.2f}")
     print(f"model_ones_error = {worst['ones']:.4f}")
 
 

@@ -265,3 +265,101 @@ Review of the revised plan
        lags 45 deg over the loop's crossover, which the project's row
        ``ota_pole_ratio`` holds at 8 or more.
 
+
+Review of the landed channel
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The ff, 85 C, 1.08 V crossing was never run on the channel. At
+       +-250 nA one opposing packet moves VINT by about 0.455 V there,
+       beyond the integrator's 40 dB range, and the model, which clipped
+       VINT at that range and dropped charge past -0.10 V on SUM, was
+       0.504% FS off while the transistors lost no charge.
+     - serious
+     - The model clips VINT at the integrator's 20 dB edges and takes the
+       SUM window from a sweep of SUM with the conveyor and the DAC in
+       place (``sum_window``).
+     - ``channel_fast_low_vdd``, the channel at the fast corner with VDD
+       at 1.08 V, with the rows ``fast_low_vdd_gain`` and
+       ``fast_low_vdd_model``.
+   * - 22
+     - The model-agreement row could not fail on a wrong model, because a
+       first-order loop's mean current hardly depends on C_INT, tau_D or
+       the integrator's gain.
+     - serious
+     - The model takes the conveyor's zero-input offset, and lifts SUM and
+       VINT by the integrator's dynamic resistance times the current into
+       SUM. ``channel`` compares each step's ones density, VINT swing, SUM
+       excursion and loop delay with the model's.
+     - Rows ``model_ones``, ``model_vint_swing``, ``model_sum`` and
+       ``model_delay``. ``tests/test_model_rows.py`` shows on a recorded
+       tt run (``tests/cases/channel_tt_steps.json``) that a doubled
+       C_INT, a zero tau_D or a 20 dB integrator fails at least one of
+       them.
+   * - 23
+     - Model parameters were constants: the SUM window, the comparator
+       offset, the reset level, and the integrator's range and gain from
+       ideal bias.
+     - moderate
+     - The SUM window comes from ``sum_window``, the reset level from
+       ``bias_op`` (VSUM less VTH), the conveyor offset from
+       ``conveyor_op`` and the dynamic resistance from ``integrator_op``.
+       The comparator offset is still the 1 mV that ``comparator_tran``
+       proves, and ``integrator_op`` is still biased by ideal sources.
+       Both are listed in ``signoff/pending``.
+     - ``sndr`` and ``channel`` print every parameter with its bench.
+   * - 24
+     - Power-up was undefined: no bench ramps the supply and then releases
+       reset, while the bias needs 21 to 32 us to settle.
+     - moderate
+     - See finding 28.
+     - See finding 28.
+   * - 25
+     - Mismatch ran only at tt, while the range margin is smallest at
+       slow, where the worst of six samples kept 17.6 nA against an offset
+       sigma of 6.6 nA (2.7 sigma).
+     - moderate
+     - The zero-input step and the DAC deck run over the six samples at
+       the slow corner.
+     - ``mismatch_margin`` and the row ``range_margin_mismatch_slow``.
+   * - 26
+     - A clean-clone CI run failed when ``power`` waited 30 minutes for an
+       ngspice slot behind the channel steps.
+     - serious
+     - ``benches/runner.py`` serves the slots in the order asked from one
+       waiting list, and every command bench that waits for slots has a
+       time-out that covers the wait.
+     - ``.ci/run`` on a clean clone, whose time is in the README.
+   * - 28
+     - Power-up ignored the cell's charge: from a pad at 0 V only I_B
+       charges the 100 pF cell, which takes about 250 us at slow.
+     - serious
+     - A precharge in reset and a WE-ready signal that holds the loop in
+       reset, with a ``powerup`` bench from a DC point at VDD = 0.
+     - POWERUP_COVER
+   * - 29
+     - An overload step inside the channel bench would fail the model row
+       and spoil the gain, WE-shift and SUM rows, and in positive overload
+       the pass device keeps charge flowing until SUM is close to WE.
+     - serious
+     - ``sum_window`` measures the window's upper end with the pass
+       device in place (about +0.38 V at tt, the end of its sweep), and
+       overload has a bench of its own.
+     - ``overload`` with the rows ``overload_recovery``,
+       ``overload_model_recovery`` and ``overload_model_vint``.
+   * - 32
+     - A wider output stage cannot give +-0.455 V about 0.54 V at the ff,
+       85 C, 1.08 V crossing.
+     - moderate
+     - C_INT stays. The loop keeps its charge past the 40 dB range, so the
+       model takes the range to the 20 dB edges.
+     - ``channel_fast_low_vdd`` (finding 21).

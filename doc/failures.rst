@@ -9,8 +9,10 @@ Conveyor
 
 No point to break the loop
    The OTA output and the pass gate were one net, so ``conveyor_stb`` could
-   not insert the Tian probe. A 25 ohm rsil link (RB) now joins them, and
-   the bench opens it by setting its multiplier to 1e-12.
+   not insert the Tian probe. A 25 ohm rsil link joined them at first,
+   which the bench opened by its multiplier, but a flat extracted netlist
+   has no device to open. OTA_OUT and GATE are now separate pins of the
+   leaf, joined in the channel netlist, and the probe sits between them.
 
 OTA gain of 56 dB
    The lv NMOS has a gm/gds of only 20 to 60. Long NMOS cascodes raised the
@@ -294,6 +296,53 @@ Switch drivers far from the switches
    RST_N make the long run. The transition charge is 1.01 fC at tt. A
    shield beside cn was tried and raised it to 1.3 fC, because it loads
    that node.
+
+Leaf layouts
+------------
+
+Extracted comparator deciding 0.7 to 1.2 mV off zero
+   The first DRC- and LVS-clean comparator missed the 1 mV decisions of
+   ``comparator_tran``. The extraction put unequal capacitance on the two
+   StrongARM halves: tracks ran beside one half only, the cross wires passed
+   different rings, and the clock track and supply straps lay on one side.
+   VINT and VTH now run level over a VSS shield, the clock track and straps
+   reach past both halves, the clock buffer moved out, and the cross wires
+   run between two shields. The switching point is about -0.1 mV at tt and
+   fast on the extracted leaf.
+
+OTA pole ratio of 8.28 at slow on the extracted conveyor
+   Wire capacitance on the folding nodes and the mirror node of the OTA
+   lowered its first non-dominant pole (the schematic gives 9.8). WE and the
+   cascode bias line were rerouted away from those nodes, which gives 8.91
+   against the row's 8.
+
+Model
+-----
+
+Model 0.504% FS off at ff, 85 C, 1.08 V
+   The model clipped VINT at the integrator's 40 dB range and dropped
+   charge once SUM passed a fixed -0.10 V, while the transistors kept their
+   charge. The model now clips at the 20 dB edges from ``integrator_op``
+   and takes the SUM window from ``sum_window``, which sweeps SUM with the
+   conveyor and the DAC in place (-125 to at least +380 mV at tt, schematic
+   bias and conveyor with the extracted core).
+
+SUM excursion of the model 50 mV short
+   On the first channel run with the new comparisons (tt, 48 cycles) SUM
+   moved -54 to +52 mV on the transistors and about 1 mV in the model,
+   which moved SUM only by VINT over the DC gain. While a current flows
+   into SUM the integrator lags and lifts SUM and VINT together, by about
+   91 kOhm times that current at tt. The model takes that resistance from
+   the SUM excursions of ``integrator_op`` under its 320 nA steps, and its
+   SUM ends now agree within 6.4 mV.
+
+Conveyor offset taken with the wrong weight
+   The conveyor's zero-input offset from ``conveyor_op`` is -0.30 nA at tt,
+   while the channel's zero-input estimate is +0.35 nA, so adding it moved
+   the model's zero step away from the transistors (0.19% FS against 0.08%
+   before). The rest of the channel's offset comes from the DAC and the
+   integrator, which the model does not carry yet. The difference is inside
+   the 0.5% model row and is left as it is.
 
 Decimator
 ---------

@@ -44,6 +44,7 @@ class Parameters:
     gain_noise_white: float
     gain_noise_flicker: float
     input_offset: float = 0.0
+    sum_resistance: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -74,6 +75,7 @@ class Parameters:
             ("gain_noise_white", self.gain_noise_white >= 0.0),
             ("gain_noise_flicker", self.gain_noise_flicker >= 0.0),
             ("input_offset", abs(self.input_offset) < 0.1 * min(self.iref_source, self.iref_sink)),
+            ("sum_resistance", 0.0 <= self.sum_resistance < 1e7),
         ]
         bad = [name for name, good in checks if not good]
         if bad:
@@ -185,7 +187,9 @@ def run_loop(params, current, seed=1, falling_edge=False):
     highest = p.c_int * (p.reset_level - p.range_low + p.sum_high)
     follow = 1.0 / (1.0 + 10.0 ** (-p.gain_db / 20.0))
 
-    # VINT below VTH plus the offset is a charge above this threshold
+    # VINT below VTH plus the offset is a charge above this threshold. The
+    # integrator lags a current into SUM, which lifts SUM and VINT together
+    # by sum_resistance times that current without moving the charge.
     threshold = p.c_int * (p.reset_level - p.offset / follow)
 
     # split each cycle's input charge at the update edge
@@ -198,13 +202,17 @@ def run_loop(params, current, seed=1, falling_edge=False):
     bits = np.zeros((cycles, runs), dtype=bool)
     at_edge = np.zeros((cycles, runs))
     at_update = np.zeros((cycles, runs))
+    flowing = np.zeros((4, cycles, runs))
+    before = np.zeros(runs)
     injects = p.charge_rise != 0.0 or p.charge_fall != 0.0
     for n in range(cycles):
         at_edge[n] = charge
 
-        # decide at the CLK rise
-        bit = charge > threshold
+        # decide at the CLK rise on VINT as lifted by the current just before it
+        bit = charge > threshold + p.c_int * p.sum_resistance * before / follow
         bits[n] = bit
+        flowing[0, n] = before
+        flowing[1, n] = drive[n] + level * gain[n]
 
         # keep the previous packet until the update edge
         charge += early[n] + level * gain[n] * delay
@@ -214,21 +222,25 @@ def run_loop(params, current, seed=1, falling_edge=False):
         if injects:
             charge += (bit ^ previous) * np.where(bit, p.charge_rise, p.charge_fall)
         at_update[n] = charge
+        flowing[2, n] = drive[n] + level * gain[n]
 
         # run the new packet to the next CLK rise
         level = np.where(bit, -p.iref_sink, p.iref_source)
+        flowing[3, n] = drive[n] + level * gain[n]
+        before = flowing[3, n]
         charge += late[n] + level * gain[n] * (PERIOD - delay)
         np.minimum(np.maximum(charge, lowest, out=charge), highest, out=charge)
         previous = bit
 
-    # find VINT and SUM at both ends of each segment
-    states = np.concatenate([at_edge, at_update])
-    vint = np.clip((p.reset_level - states / p.c_int) * follow, p.range_low, p.range_high)
+    # find VINT and SUM just before and after the decision and update edges
+    states = np.stack([at_edge, at_edge, at_update, at_update])
+    vint = np.clip((p.reset_level - states / p.c_int) * follow + p.sum_resistance * flowing,
+                   p.range_low, p.range_high)
     sum_node = states / p.c_int - p.reset_level + vint
-    trace = Trace(bits=bits.astype(np.int8), charge=at_update, vint=np.stack([vint.min(axis=0), vint.max(axis=0)]),
-                  sum=np.stack([sum_node.min(axis=0), sum_node.max(axis=0)]), update_delay=delay,
-                  vint_cycle=np.stack([vint[:cycles], vint[cycles:]]), sum_cycle=np.stack([sum_node[:cycles],
-                                                                                          sum_node[cycles:]]))
+    trace = Trace(bits=bits.astype(np.int8), charge=at_update,
+                  vint=np.stack([vint.min(axis=(0, 1)), vint.max(axis=(0, 1))]),
+                  sum=np.stack([sum_node.min(axis=(0, 1)), sum_node.max(axis=(0, 1))]), update_delay=delay,
+                  vint_cycle=vint, sum_cycle=sum_node)
     if single:
         trace.bits, trace.charge = trace.bits[:, 0], at_update[:, 0]
         trace.vint, trace.sum = trace.vint[:, 0], trace.sum[:, 0]

@@ -18,7 +18,7 @@ from model import stico  # noqa: E402
 # source line names the run.
 RECORD = ROOT / "tests" / "cases" / "channel_tt_steps.json"
 ROWS = {"model_agreement": "model_error_pct", "model_ones": "model_ones_error",
-        "model_vint": "model_vint_mv", "model_sum": "model_sum_mv"}
+        "model_vint_swing": "model_vint_swing_mv", "model_sum": "model_sum_mv", "model_delay": "model_delay_ns"}
 WRONG = {
     "doubled C_INT": lambda params: dataclasses.replace(params, c_int=2 * params.c_int),
     "no tau_D": lambda params: dataclasses.replace(params, tau_d=0.0),
@@ -39,14 +39,15 @@ def limits():
 
 def worst(params, record):
     """The channel bench's model figures for these parameters on the recorded steps."""
-    figures = {"model_error_pct": 0.0, "model_ones_error": 0.0, "model_vint_mv": 0.0, "model_sum_mv": 0.0}
+    figures = {name: 0.0 for name in ROWS.values()}
     for step in record["steps"]:
         model = stico.step_figures(params, step["input"], settle=record["settle"], cycles=record["cycles"])
-        differences = channel.model_differences(model, step, record["full_scale"])
+        differences = channel.model_differences(model, step, record["full_scale"], params.tau_d)
         figures["model_error_pct"] = max(figures["model_error_pct"], abs(differences["estimate"]))
         figures["model_ones_error"] = max(figures["model_ones_error"], abs(differences["ones"]))
-        figures["model_vint_mv"] = max(figures["model_vint_mv"], differences["vint"] * 1e3)
+        figures["model_vint_swing_mv"] = max(figures["model_vint_swing_mv"], abs(differences["vint"]) * 1e3)
         figures["model_sum_mv"] = max(figures["model_sum_mv"], differences["sum"] * 1e3)
+        figures["model_delay_ns"] = max(figures["model_delay_ns"], abs(differences["delay"]) * 1e9)
     return figures
 
 

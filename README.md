@@ -142,7 +142,16 @@ core extracted.
   DAC transition, as SUM's step reaches the pass device, and sits 0.13 mV
   below VSET between them. Its mean moves by 17 uV between 0 and +-250 nA.
 
-## The drawn core
+## The drawn leaves
+
+Every analog leaf is drawn by its own KLayout script in `layout/` on the
+kit's PCells and the drawing primitives of `layout/drawing.py` (PCell
+placement, via stacks, guard rings and labels). `make layout` writes the four
+GDS files into `build/layout/`, which is never committed. The plots are made
+by `layout/plot_layout.py`.
+
+### Core
+
 
 The integrator with C_INT and the DAC with its switches are drawn as one
 cell, `stico_core`, by `layout/stico_core.py` on the kit's PCells (`make
@@ -158,13 +167,68 @@ the DAC to the integrator in one straight Metal3 run.
 
 ![Core layout](doc/stico_core_layout.png)
 
-`signoff/stico_core.toml` judges the core alone: the kit's DRC deck, the
-LVS match of Magic's extraction against `xschem/stico_core.sch`, and the
-integrator loop on the extracted core at every corner. In
-`signoff/stico.toml` the core has its `layout`, so every bench of the
-channel simulates the extracted core (capacitance only), while the bias,
-conveyor and comparator are still simulated from their schematics. The
-plot is made by `layout/plot_layout.py`.
+### Bias
+
+`layout/stico_bias.py` draws the bias in 205 x 467 um. The beta
+multiplier's 1:8 pair is a common-centroid array of 27 two-finger 4u/5u
+cells in three rows of nine, with a dummy cell at each row end and the
+three MN1 cells on the array's diagonal. The rsil reference is one meander
+of 178 strips between two dummy strips on each side. Every NMOS copy of the
+master gate (the masters, the output units and the start-up and follower
+sinks) is a 4u/40u unit in one 3 x 9 array, the masters alternating with
+the three outputs down the middle column. The PMOS master is interdigitated
+with its output units in a 4 x 3 array with dummies, every unit has its own
+rhigh, and the mirror pair MP1/MP2 sits side by side. Each matched group
+has its own substrate or n-well guard ring.
+
+![Bias layout](doc/stico_bias_layout.png)
+
+### Conveyor
+
+`layout/stico_conveyor.py` draws the conveyor in 348 x 101 um. The P mirror
+is one row of thirteen 10u/20u fingers, a dummy at each end and the five
+I_B fingers and five replica fingers interdigitated on each side of the
+reference finger, over one stack of their nine rhigh units with a dummy at
+each end. The I_B' reference and output share one gate bar as two adjacent
+rows with their cascodes side by side above them, and their rhigh lie
+between dummies in one ring. The OTA input pair is split A-B-B-A in its own
+ring, and the pass device sits in its own n-well. OTA_OUT and GATE are
+separate pins, joined in `spice/stico_channel.spice`, so that
+`conveyor_stb` can put its Tian probe between them.
+
+![Conveyor layout](doc/stico_conveyor_layout.png)
+
+### Comparator
+
+`layout/stico_comparator.py` draws the comparator in 159 x 23 um, most of it
+the straight tau_D rhigh. The StrongARM's halves are mirror images about one
+vertical axis: the input pair, the cross-coupled pairs and the precharge
+switches sit at the same height on either side, and the tail switch lies
+across the axis. VINT and VTH run level over a VSS shield and the clock
+track and straps reach past both halves, so that both halves see the same
+extracted capacitance. The latch inverters and NOR gates, the delay buffer
+and the flip-flop are the kit's cells, placed from the kit's GDS.
+
+![Comparator layout](doc/stico_comparator_layout.png)
+
+### Sign-off of the leaves
+
+Each leaf has its own configuration of kind analog in `signoff/`, which
+judges the kit's DRC deck, the LVS match of Magic's extraction against the
+leaf's schematic, and one row on the extracted leaf at every corner:
+
+| configuration | row | bench |
+|---|---|---|
+| `stico_bias.toml` | bias_startup_extracted | startup |
+| `stico_conveyor.toml` | conveyor_pm_extracted | conveyor_stb |
+| `stico_core.toml` | integrator_pm_extracted | integrator_stb |
+| `stico_comparator.toml` | comparator_decisions_extracted | comparator_tran |
+
+In `signoff/stico.toml` every leaf has its `layout`, so every bench of the
+channel simulates the extracted leaves (capacitance only). Nets that a bench
+probes inside a leaf (the bias's start-up nodes, the comparator's `dec` and
+`clk_dly`) are labelled in the leaf's top cell. Only the channel netlist
+above the leaves carries estimated wire loads.
 
 ## The loop model
 
