@@ -259,6 +259,18 @@ Channel steps too slow for CI
    revision 3419df7, ended every step and took 2797 s in all. The 256-cycle
    steps stay a make target (``make channel-long``).
 
+Channel steps twice as slow with every leaf extracted
+   Magic's extraction splits every multi-finger device into its fingers,
+   so the extracted bias holds 235 transistors where its schematic has 60
+   instances, the conveyor 110 where it has 36, and the channel about 600
+   in all. A 68-cycle tt step that took 510 to 524 s with only the core
+   extracted took 1250 to 1460 s with every leaf extracted, with about ten
+   runs sharing eight cores, and the channel bench at tt spent 7,338
+   CPU-seconds. ``integrator_op``, which the model's block decks run at
+   every corner, took 649 s. To keep CI inside its two hours, CI's channel
+   steps are now 32 cycles after 8 of settling and the mismatch and VSET
+   steps 24 after 8, and the overload rows run at tt only.
+
 Reset released on a clock edge
    The first channel decks released RST_N on a falling CLK edge, so two
    events shared one breakpoint. Reset now ends a quarter period later,

@@ -21,6 +21,7 @@ LAYERS = {
     "Metal3": (30, 0), "Metal3.pin": (30, 2), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
+    "PolyRes": (128, 0), "RES": (24, 0), "HeatRes": (52, 0), "EXTBlock": (111, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
@@ -217,5 +218,9 @@ def load_stdcells(layout, names):
     return cells
 
 
-# add the poly resistor layers for resistors drawn by hand
-LAYERS.update({"PolyRes": (128, 0), "RES": (24, 0), "HeatRes": (52, 0), "EXTBlock": (111, 0)})
+def write(layout, cell, path):
+    """Write the layout and report the top cell's size."""
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    layout.write(path)
+    size = cell.dbbox()
+    print(f"wrote {path}: {cell.name} {size.width():.2f} x {size.height():.2f} um")

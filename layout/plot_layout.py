@@ -1,7 +1,10 @@
 """Layout plot"""
 
-# Generator of doc/stico_core_layout.png and doc/stico_sinc2_layout.png:
+# Generator of the leaves' plots and doc/stico_sinc2_layout.png:
 #   $PYTHON_EXE layout/plot_layout.py build/layout/stico_core.gds doc/stico_core_layout.png 1200 800
+#   $PYTHON_EXE layout/plot_layout.py build/layout/stico_bias.gds doc/stico_bias_layout.png 450 1000
+#   $PYTHON_EXE layout/plot_layout.py build/layout/stico_conveyor.gds doc/stico_conveyor_layout.png 1200 380
+#   $PYTHON_EXE layout/plot_layout.py build/layout/stico_comparator.gds doc/stico_comparator_layout.png 1200 220
 #   $PYTHON_EXE layout/plot_layout.py build/flow/results/ihp-sg13g2/stico_sinc2/base/6_final.gds \
 #       doc/stico_sinc2_layout.png 600 600
 

@@ -1,9 +1,8 @@
 # Stico bias layout
 
-import os
 import sys
 
-from drawing import Sheet, Transistor, pya
+from drawing import Sheet, Transistor, pya, write
 
 
 # set the floorplan (um)
@@ -142,6 +141,19 @@ class Leaf:
         low, high = channel["reach"].get(net, (x, x))
         channel["reach"][net] = (min(low, x), max(high, x))
 
+    def open_ring(self):
+        # start a guard ring below the rows that follow
+        bottom = self.y
+        self.y += 1.5
+        return bottom
+
+    def close_ring(self, bottom, placed):
+        # close the ring round the rows placed since open_ring, and return its right side
+        right = max(device.right() for device in placed) + 3.0
+        self.sheet.ring(MAIN_X - 1.0, bottom, right, self.y + 1.0)
+        self.y += 2.5
+        return right
+
     def tap_row(self, well_tap=False):
         # leave room for a tap bar above the row, drawn once the ring's width is known
         y = self.y
@@ -221,8 +233,7 @@ def draw_bias(layout):
     leaf.y = ring[3] + 1.5
 
     # draw the 1:8 pair as a common-centroid array, three MN1 pairs on the diagonal
-    ring_bottom = leaf.y
-    leaf.y += 1.5
+    ring_bottom = leaf.open_ring()
     pair = (8, 5, 2)
     dummy = pair + ("VSS", "VSS", "VSS")
     for row in range(3):
@@ -235,14 +246,10 @@ def draw_bias(layout):
         placed = leaf.row(channel, "nmos", devices, MAIN_X + 2.0)
         if row == 0:
             leaf.tie(channel, "VSS", MAIN_X - 0.5)
-    right = max(device.right() for device in placed) + 3.0
-    sheet.ring(MAIN_X - 1.0, ring_bottom, right, leaf.y + 1.0)
-    lower_right = max(lower_right, right)
-    leaf.y += 2.5
+    lower_right = max(lower_right, leaf.close_ring(ring_bottom, placed))
 
     # place the cascodes, the follower and the start-up NMOS
-    ring_bottom = leaf.y
-    leaf.y += 1.5
+    ring_bottom = leaf.open_ring()
     channel = leaf.channel(["d1", "x1", "x2", "pgc", "VDD", "vgs", "VSS", "kick", "ng",
                             "vin", "vsr", "fa", "fa2", "VDUMP", "VSUM"])
     placed = leaf.row(channel, "nmos", [
@@ -257,10 +264,7 @@ def draw_bias(layout):
         (1, 8, 1, "fa2", "vin", "VSUM"),     # MNF2
     ], MAIN_X + 2.0)
     leaf.tie(channel, "VSS", MAIN_X - 0.5)
-    right = max(device.right() for device in placed) + 3.0
-    sheet.ring(MAIN_X - 1.0, ring_bottom, right, leaf.y + 1.0)
-    lower_right = max(lower_right, right)
-    leaf.y += 2.5
+    lower_right = max(lower_right, leaf.close_ring(ring_bottom, placed))
 
     # place the unit degeneration rhighs under the unit array, and the VSUM rppd
     channel = leaf.channel(["sno1", "sno2", "sno3", "snx", "snb", "snb2", "spo1", "spo3", "vsr", "VSS", "VDD"])
@@ -286,8 +290,7 @@ def draw_bias(layout):
         "M": ("cnm", "snm"), "O1": ("cno1", "sno1"), "O2": ("cno2", "sno2"), "O3": ("cno3", "sno3"),
         "P": ("cnp", "snp"), "B": ("VDUMP", "snb"), "B2": ("VSUM", "snb2"), "X": ("pg2", "snx"),
     }
-    ring_bottom = leaf.y
-    leaf.y += 1.5
+    ring_bottom = leaf.open_ring()
     taps = []
     for names in grid:
         if names != grid[0]:
@@ -307,16 +310,13 @@ def draw_bias(layout):
         placed = leaf.row(channel, "nmos", devices, MAIN_X + 2.0)
         if names == grid[0]:
             leaf.tie(channel, "VSS", MAIN_X - 0.5)
-    right = max(device.right() for device in placed) + 3.0
-    sheet.ring(MAIN_X - 1.0, ring_bottom, right, leaf.y + 1.0)
+    right = leaf.close_ring(ring_bottom, placed)
     lower_right = max(lower_right, right)
     for y, well_tap in taps:
         sheet.tap_bar(MAIN_X, y, right - 1.0, y + 1.0, well_tap)
-    leaf.y += 2.5
 
     # place the NMOS self-cascodes, outputs beside their master
-    ring_bottom = leaf.y
-    leaf.y += 1.5
+    ring_bottom = leaf.open_ring()
     channel = leaf.channel(["ng", "VSS", "cno1", "IDACP", "cnm", "cno2", "ICONVP", "cnp", "pg", "cno3", "IINTA"])
     placed = leaf.row(channel, "nmos", [
         (20, 1, 2, "IDACP", "ng", "cno1"),   # MNO1C
@@ -326,10 +326,8 @@ def draw_bias(layout):
         (20, 1, 2, "IINTA", "ng", "cno3"),   # MNO3C
     ], MAIN_X + 2.0)
     leaf.tie(channel, "VSS", MAIN_X - 0.5)
-    right = max(device.right() for device in placed) + 3.0
-    sheet.ring(MAIN_X - 1.0, ring_bottom, right, leaf.y + 1.0)
-    lower_right = max(lower_right, right)
-    leaf.y += 3.5
+    lower_right = max(lower_right, leaf.close_ring(ring_bottom, placed))
+    leaf.y += 1.0
 
     # draw the PMOS well: cascodes and units in one ring, the mirrors in another
     well_bottom = leaf.y
@@ -421,10 +419,7 @@ def main(path):
     layout = pya.Layout()
     layout.dbu = 0.001
     cell = draw_bias(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    layout.write(path)
-    size = cell.dbbox()
-    print(f"wrote {path}: {cell.name} {size.width():.2f} x {size.height():.2f} um")
+    write(layout, cell, path)
 
 
 if __name__ == "__main__":

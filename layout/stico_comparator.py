@@ -1,9 +1,8 @@
 # Stico comparator layout
 
-import os
 import sys
 
-from drawing import Sheet, load_stdcells, pya
+from drawing import Sheet, load_stdcells, pya, write
 
 
 # set the floorplan (um)
@@ -344,10 +343,7 @@ def main(path):
     draw_supplies(sheet, ring_bottom)
     draw_ports(sheet)
 
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    layout.write(path)
-    size = sheet.cell.dbbox()
-    print(f"wrote {path}: {sheet.cell.name} {size.width():.2f} x {size.height():.2f} um")
+    write(layout, sheet.cell, path)
 
 
 if __name__ == "__main__":

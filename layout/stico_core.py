@@ -1,9 +1,8 @@
 # Stico core layout
 
-import os
 import sys
 
-from drawing import Sheet, Transistor, load_stdcells, pya
+from drawing import Sheet, Transistor, load_stdcells, pya, write
 
 
 # set the DAC floorplan (um)
@@ -722,10 +721,7 @@ def main(path):
     dac = draw_dac(layout, stdcells)
     integrator = draw_integrator(layout, stdcells)
     core = draw_core(layout, dac, integrator)
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    layout.write(path)
-    size = core.dbbox()
-    print(f"wrote {path}: {core.name} {size.width():.2f} x {size.height():.2f} um")
+    write(layout, core, path)
 
 
 if __name__ == "__main__":

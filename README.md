@@ -383,10 +383,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the list in `signoff/pending`.
 
 On a fresh machine, two commands do all the set-up. The first runs the
-main job: it installs what is missing, builds the netlists, the drawn core
-and the decimator netlist, runs the tests, prints `signoff/pending`, and
-runs `signoff run` on `signoff/stico_core.toml` and then on
-`signoff/stico.toml`, on every bench and corner:
+main job: it installs what is missing, builds the netlists, the four drawn
+leaves and the decimator netlist, runs the tests, prints `signoff/pending`,
+runs `signoff run` on the four leaf configurations side by side, and then
+on `signoff/stico.toml`, on every bench and corner:
 
     bash .ci/run
 
@@ -398,6 +398,8 @@ tests:
 While you design, `signoff sim signoff/stico.toml BENCH --corner tt` runs
 one bench, and `make channel-long` runs the whole channel over 256 cycles
 a step at the typical corner (`CORNER=slow` or `fast` for the others).
+`make overload CORNER=slow` runs the overload bench at a corner that CI
+leaves out.
 `make flow` places and routes the decimator. `make crossings` runs the
 block benches at the crossings of process, supply, temperature and
 passives that the CI corners do not cover, and writes its runs to
@@ -405,8 +407,15 @@ passives that the CI corners do not cover, and writes its runs to
 
 The benches are in `benches/`. `channel.py` runs the channel steps as
 parallel ngspice processes, one thread each, beside the block decks that
-give the model its parameters, and `model/meas.py` holds its measurement,
-which `tests/test_meas.py` checks on ideal bitstreams and on bad input.
+give the model its parameters (`blocks.py`), and `model/meas.py` holds its
+measurement, which `tests/test_meas.py` checks on ideal bitstreams and on
+bad input. `overload.py` drives the channel past full scale and back, and
+`power.py` and `sndr.py` run the power and SNDR benches. Every command bench
+runs its decks through `runner.py`, which holds one of the machine's eight
+ngspice slots for each run and hands the slots out in the order they were
+asked for, so a bench that starts late waits behind the earlier ones but
+is never passed over. Each command bench prints the CPU time of its
+ngspice runs.
 After each `noise` run, `noise_rank.py` prints the largest device
 contributions and each block's share, input-referred, to the run's
 `post.log`.
@@ -415,7 +424,12 @@ The plots in `doc/` come from committed generators:
 `doc/plot_sndr.py` (SNDR curve and spectrum, from an `sndr` run),
 `doc/plot_blocks.py` (conveyor phase margin against input current, and
 input noise density), `doc/plot_channel.py` (channel waveform) and
-`layout/plot_layout.py` (the core and the routed decimator).
+`layout/plot_layout.py` (the four leaves and the routed decimator).
+`tests/cases/channel_tt_steps.json` is the `steps.json` that
+`benches/channel.py` wrote in a channel run at tt, and
+`tests/test_model_rows.py` checks on it that a doubled C_INT, a zero tau_D
+or a 20 dB integrator in the model's parameters fails one of the model's
+rows.
 
 ## Documents
 
