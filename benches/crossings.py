@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +23,8 @@ CROSSINGS = {
     "ff_hot_low": {"base": "fast", "mos": "ff", "passives": "bcs", "temp": 85, "vdd": 1.08},
     "ff_hot_wcs": {"base": "fast", "mos": "ff", "passives": "wcs", "temp": 85, "vdd": 1.32},
 }
-BLOCK_BENCHES = ["bias_op", "startup", "dac_step", "conveyor_stb", "integrator_stb", "comparator_tran"]
+BLOCK_BENCHES = ["integrator_op", "bias_op", "startup", "dac_step", "conveyor_stb", "integrator_stb",
+                 "comparator_tran"]
 CHANNEL_STEPS = "0,250,-250"
 
 
@@ -53,9 +55,10 @@ def rewrite(deck_text, crossing):
 
 def signoff_sim(bench, corner):
     """Let signoff write and run a bench at a corner; return its run folder."""
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
-                          capture_output=True, text=True)
-    folder = ROOT / "build" / "signoff" / f"stico.sim.{bench}" / "spec" / bench / corner
+    out = Path("build") / "signoff" / f"crossings.{bench}.{corner}"
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    folder = ROOT / out / "spec" / bench / corner
     if not (folder / "run.sp").exists():
         raise RuntimeError(f"signoff wrote no deck for {bench} at {corner}:\n{done.stdout[-2000:]}")
     return folder
@@ -70,8 +73,15 @@ def figures(text):
     return found
 
 
-def run_block(bench, name, crossing, out):
-    source = signoff_sim(bench, crossing["base"])
+def run_block(bench, name, crossing, out, written):
+    # write each deck once per base corner, since both fast crossings use it
+    key = (bench, crossing["base"])
+    if key not in written:
+        try:
+            written[key] = signoff_sim(*key)
+        except RuntimeError as error:
+            return bench, f"failed ({error})", []
+    source = written[key]
     folder = out / name / bench
     if folder.exists():
         shutil.rmtree(folder)
@@ -109,27 +119,34 @@ def run_channel(name, crossing, out, vset):
     return f"channel at VSET {vset} V", status, figures(done.stdout)
 
 
+def report(name, bench, status, found):
+    values = ", ".join(f"{key}={value:.4g}" for key, value in found) or "no figures"
+    print(f"crossings: {name} {bench} {status}: {values}", flush=True)
+    return status != "ran"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Stico block benches at the crossings")
     parser.add_argument("--only", help="one crossing")
     parser.add_argument("--benches", default=",".join(BLOCK_BENCHES))
     parser.add_argument("--channel", action="store_true", help="also the channel at VSET 0.75 V at ss_cold_bcs")
+    parser.add_argument("--jobs", type=int, default=2, help="block benches run side by side")
     args = parser.parse_args()
     out = ROOT / "build" / "crossings"
     names = [args.only] if args.only else list(CROSSINGS)
     failed = 0
+    written = {}
     for name in names:
         crossing = CROSSINGS[name]
         print(f"crossings: {name}: {crossing}", flush=True)
 
-        # signoff empties a bench's run folder, so one bench at a time
-        results = [run_block(bench, name, crossing, out) for bench in args.benches.split(",") if bench]
+        # block benches, side by side
+        benches = [bench for bench in args.benches.split(",") if bench]
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            for result in pool.map(lambda bench: run_block(bench, name, crossing, out, written), benches):
+                failed += report(name, *result)
         if args.channel and name == "ss_cold_bcs":
-            results.append(run_channel(name, crossing, out, 0.75))
-        for bench, status, found in results:
-            failed += status != "ran"
-            values = ", ".join(f"{key}={value:.4g}" for key, value in found) or "no figures"
-            print(f"crossings: {name} {bench} {status}: {values}", flush=True)
+            failed += report(name, *run_channel(name, crossing, out, 0.75))
     print(f"crossings: {failed} runs failed")
     sys.exit(1 if failed else 0)
 

@@ -7,11 +7,32 @@ that the specification allows, and are run once outside CI with
 ``make crossings``. The target runs each block's shortest bench from the
 deck that ``signoff sim`` writes at the nearest CI corner, with the model
 sections, temperature and supply rewritten by ``benches/crossings.py``.
-Its run folders are in ``build/crossings/``.
+The two fast crossings share the decks written at the fast corner.
 
-Every figure below is from the schematic, from one run of
-``python3 benches/crossings.py`` on the netlists of this revision. No block
-stopped working at any crossing.
+Note that ``make crossings`` also runs the channel at ss, -20 C (the
+``--channel`` option), which takes far longer than the block benches. To
+run the block benches alone, use ``python3 benches/crossings.py``. It runs
+two benches side by side (``--jobs``), each in one ngspice process on one
+thread, and prints every figure of a bench as it finishes. The run folders
+are in ``build/crossings/``, and the decks that signoff wrote are in
+``build/signoff/crossings.BENCH.CORNER/``.
+
+Block benches on the extracted leaves
+-------------------------------------
+
+The figures below come from one run of ``python3 benches/crossings.py``,
+block benches only, on revision 22ea836 with the crossing script of the
+commit that records them, which adds ``integrator_op`` to the benches.
+Every leaf is simulated from its extracted layout (Magic, capacitance
+only): the bias, the conveyor, the core and the comparator. No deck takes a
+project block from its schematic. The kit's inverters and clock buffers in
+the decks are the kit's transistor netlists, and ``integrator_op`` biases
+its core copies from ideal sources (80 nA into IINTA, and VSUM and VTH
+through 10 kOhm), not from ``stico_bias``.
+
+Every bench ran to the end at every crossing and printed all of its
+figures. The run took 3156 CPU-s in 34 minutes, including the decks that
+signoff ran at the slow and fast corners while writing them.
 
 .. list-table::
    :header-rows: 1
@@ -22,6 +43,144 @@ stopped working at any crossing.
      - ff, 85 C, 1.08 V, bcs passives
      - ff, 85 C, 1.32 V, wcs passives
    * - Iref, nA (``bias_op``, window 270 to 400)
+     - 375.5
+     - 383.0
+     - 287.6
+   * - DAC source and sink currents, nA (``dac_step``)
+     - 375.2, 374.5
+     - 380.8, 381.9
+     - 285.9, 287.2
+   * - VSUM, V (``bias_op``)
+     - 0.406
+     - 0.431
+     - 0.406
+   * - VDUMP less VSUM, mV (``bias_op``, limit 20)
+     - 0.53
+     - 0.97
+     - 3.34
+   * - Start-up to 95% of Iref, us (``startup``, limit 100)
+     - 14.7
+     - 31.3
+     - 35.7
+   * - Charge per DAC transition, fC (``dac_step``, budget 2)
+     - 1.73
+     - 1.29
+     - 2.25
+   * - Conveyor phase margin at 0, +250 and -250 nA, deg
+       (``conveyor_stb``, limit 55)
+     - 67.8, 64.1, 72.1
+     - 71.6, 70.1, 70.7
+     - 71.0, 72.7, 56.2
+   * - Conveyor crossover at 0, +250 and -250 nA, kHz (``conveyor_stb``)
+     - 2100, 2859, 1122
+     - 1133, 1585, 595
+     - 653, 1005, 244
+   * - OTA non-dominant pole over the crossover at 0, +250 and -250 nA
+       (``conveyor_stb``, limit 8)
+     - 8.95, 6.58, 16.7
+     - 13.0, 9.29, 24.7
+     - 21.7, 14.1, 58.0
+   * - Integrator phase margin, operation and reset, deg
+       (``integrator_stb``, limit 55)
+     - 81.2 to 81.7, 79.1
+     - 83.4 to 84.3, 81.1
+     - 84.7 to 84.8, 82.9
+   * - Lowest integrator gain at VTH and VTH +- 0.30 V, dB
+       (``integrator_op``, limit 40)
+     - 52.1
+     - 40.8
+     - 46.0
+   * - VINT range at 40 dB of gain, V (``integrator_op``)
+     - 0.174 to 0.919
+     - 0.238 to 0.854
+     - 0.238 to 1.094
+   * - VINT range at 20 dB of gain, V (``integrator_op``)
+     - 0.097 to 0.990
+     - 0.141 to 0.946
+     - 0.141 to 1.187
+   * - SUM excursion under +-320 nA steps, mV (``integrator_op``)
+     - 24.9
+     - 34.7
+     - 34.2
+   * - tau_D, ns (``comparator_tran``, window 20 to 130)
+     - 46.8
+     - 33.7
+     - 62.7
+   * - Resolution time at 1 mV, ns (``comparator_tran``)
+     - 2.29
+     - 1.07
+     - 0.74
+
+Two figures are outside their windows. At ff, 85 C with wcs passives
+every rise of D carries 2.06 to 2.25 fC, over the 2 fC budget, while the
+falls carry under 0.21 fC. At ss, -20 C with bcs passives the conveyor OTA's
+non-dominant pole is only 6.58 times its crossover at +250 nA, under the 8
+that the ``ota_pole_ratio`` row asks at the corners, although the phase
+margin there is still 64.1 deg.
+
+Two more are close to their limits. At ff, 85 C with wcs passives and
+-250 nA the conveyor keeps 56.2 deg of phase margin and crosses over at
+244 kHz, further below the 350 kHz that the architecture aims at for the
+lowest pass current. At ff, 85 C and 1.08 V the integrator keeps 40 dB of
+gain only over VTH -0.302/+0.314 V, and 20 dB over VTH -0.399/+0.406 V.
+With Iref at 382 nA and C_INT at about 3.62 pF, one opposing packet at
++-250 nA moves VINT by about 0.455 V there, further than either range, so
+SUM must take the shortfall. The ``channel_fast_low_vdd`` bench runs the
+channel at that crossing in CI, with rows on its gain error and on its
+agreement with the model.
+
+Against the schematic figures of revision c369a46 (below), the extracted
+leaves moved these figures most:
+
+- The charge per DAC transition rose from 1.31 to 1.73 fC at ss, -20 C,
+  from 0.48 to 1.29 fC at ff, 85 C, 1.08 V, and from 0.52 to 2.25 fC at
+  ff, 85 C, 1.32 V.
+- The comparator's resolution time at 1 mV rose by about 70% at every
+  crossing, from 1.34 to 2.29 ns at ss, -20 C.
+- The integrator's phase margin rose by 6 to 10 deg at every crossing.
+- The conveyor's crossover fell by 14 to 19% at every crossing and
+  current, and its phase margin at ff, 85 C, 1.32 V and -250 nA fell from
+  59.8 to 56.2 deg.
+- Start-up shortened from 18.3 to 14.7 us at ss, -20 C and lengthened
+  from 31.7 to 35.7 us at ff, 85 C, 1.32 V.
+
+Iref and VSUM moved by less than 0.3%, VDUMP less VSUM by less than
+0.1 mV and tau_D by less than 2 ns. The integrator's 40 dB range at ff,
+85 C, 1.08 V is slightly narrower than the VTH -0.31/+0.33 V recorded
+for that crossing under finding 4 of the Design review.
+
+Channel at the crossings
+------------------------
+
+The channel was not rerun on the extracted leaves. Its last run at a
+crossing is from an older revision, recorded with revision efce16f, on the
+extracted core with the bias, conveyor and comparator from their
+schematics.
+
+The channel at VSET = 0.75 V at ss, -20 C with bcs passives (``python3
+benches/crossings.py --only ss_cold_bcs --benches "" --channel``, 64
+cycles at 0 and +-250 nA, on the extracted core) ran every step to the
+end in at most 744 s. Its gain error was 0.13% FS, the WE shift 0.013 mV,
+Iref 374.8 nA, the offset 0.21 nA, the range margin 124.3 nA, SUM less
+VSUM -46.5 to +42.6 mV and tau_D 45.9 ns.
+
+Schematic figures of revision c369a46
+-------------------------------------
+
+These block figures are from one run of ``python3 benches/crossings.py``
+on the schematic netlists of revision c369a46, before the integrator and
+the DAC were drawn as one core. ``integrator_op`` was not among the
+benches then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (bench)
+     - ss, -20 C, 1.08 V, bcs passives
+     - ff, 85 C, 1.08 V, bcs passives
+     - ff, 85 C, 1.32 V, wcs passives
+   * - Iref, nA (``bias_op``)
      - 376.2
      - 383.2
      - 287.8
@@ -29,20 +188,19 @@ stopped working at any crossing.
      - 0.406
      - 0.431
      - 0.406
-   * - VDUMP less VSUM, mV (``bias_op``, limit 20)
+   * - VDUMP less VSUM, mV (``bias_op``)
      - 0.53
      - 0.99
      - 3.41
-   * - Start-up to 95% of Iref, us (``startup``, limit 100)
+   * - Start-up to 95% of Iref, us (``startup``)
      - 18.3
      - 29.6
      - 31.7
-   * - Charge per DAC transition, fC (``dac_step``, budget 2)
+   * - Charge per DAC transition, fC (``dac_step``)
      - 1.31
      - 0.48
      - 0.52
-   * - Conveyor phase margin at 0, +250 and -250 nA, deg
-       (``conveyor_stb``, limit 55)
+   * - Conveyor phase margin at 0, +250 and -250 nA, deg (``conveyor_stb``)
      - 66.4, 62.0, 72.4
      - 72.1, 69.7, 72.7
      - 72.7, 73.7, 59.8
@@ -51,11 +209,11 @@ stopped working at any crossing.
      - 1393, 1946, 728
      - 776, 1197, 283
    * - Integrator phase margin, operation and reset, deg
-       (``integrator_stb``, limit 55)
+       (``integrator_stb``)
      - 73.6 to 74.1, 69.7
      - 75.9 to 77.5, 70.9
      - 78.9 to 79.1, 75.1
-   * - tau_D, ns (``comparator_tran``, window 20 to 130)
+   * - tau_D, ns (``comparator_tran``)
      - 45.1
      - 32.6
      - 61.1
@@ -64,20 +222,7 @@ stopped working at any crossing.
      - 0.63
      - 0.44
 
-At ff, 85 C with wcs passives and -250 nA, the conveyor crosses over at
-283 kHz, below the 350 kHz that the architecture aims at for the lowest
-pass current, and keeps 59.8 deg of phase margin. At ss, -20 C with bcs
-passives the pass device carries 748 nA at +250 nA with Iref at its
-400 nA end; ``conveyor_op`` at that crossing, with VSET at 0.75 V and the
-bias units at 100 nA, holds its gate at 0.30 V, 0.12 V above the OTA's
-floor, and WE within 0.02 mV of VSET.
-
-The channel at VSET = 0.75 V at ss, -20 C with bcs passives (``python3
-benches/crossings.py --only ss_cold_bcs --benches "" --channel``, 64
-cycles at 0 and +-250 nA, on the extracted core) ran every step to the
-end in at most 744 s. Its gain error is 0.13% FS, the WE shift 0.013 mV,
-Iref 374.8 nA, the offset 0.21 nA, the range margin 124.3 nA, SUM less
-VSUM -46.5 to +42.6 mV and tau_D 45.9 ns. The block figures in the table
-above are from the schematic netlists of an earlier revision, before the
-integrator and the DAC were drawn as one core, and have not been run
-again.
+In that run, at ss, -20 C with bcs passives, the pass device carried
+748 nA at +250 nA with Iref at its 400 nA end. ``conveyor_op`` at that
+crossing, with VSET at 0.75 V and the bias units at 100 nA, held its gate
+at 0.30 V, 0.12 V above the OTA's floor, and WE within 0.02 mV of VSET.
