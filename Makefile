@@ -13,7 +13,7 @@ STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 DECIMATOR_DIR := build/decimator
 
-.PHONY: all deps netlists layout test channel-long overload crossings signoff clean decimator-netlist
+.PHONY: all deps netlists layout test channel-long overload crossings crossings-channel signoff clean decimator-netlist
 
 all: netlists
 
@@ -61,7 +61,11 @@ channel-long: deps netlists layout
 overload: deps netlists layout
 	signoff sim signoff/stico.toml overload --corner $(CORNER) --out build/signoff/overload_$(CORNER)
 
-crossings: deps netlists
+# the block benches at the crossings, and the channel steps there too
+crossings: deps netlists layout
+	python3 benches/crossings.py
+
+crossings-channel: deps netlists layout
 	python3 benches/crossings.py --channel
 
 signoff: netlists

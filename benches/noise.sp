@@ -28,7 +28,7 @@ csum sum 0 40f
 cvint vint 0 30f
 
 * bench-only DC path across C_INT for the operating point; its own noise
-* is 13 fA/rtHz at 100 MOhm and is left in
+* is 41 fA/rtHz at 10 MOhm and is left in
 rdc vint sum 1meg
 
 .control
@@ -42,13 +42,19 @@ foreach case 1 2
   end
 
   * null the net DC current into SUM through 1 MOhm, less the current that
-  * holds VINT at VTH through 100 MOhm; each op makes a new plot, so the
-  * redox current is carried in a variable
-  op
-  let iset = (v(vint) - v(sum)) / 1e6 - (v(vth) - v(vsum)) / 1e8
-  set redox = "$&iset"
-  alter iredox dc = $redox
-  alter rdc = 1e8
+  * holds VINT at VTH through 10 MOhm; each op makes a new plot, so the
+  * redox current is carried in a variable. The null is repeated, because
+  * with only the sink half on SUM the first op can leave SUM off VSUM,
+  * which makes a single step miss at the slow corner. With 100 MOhm the
+  * last op of that case found a second solution with SUM near VDD.
+  set redox = "0"
+  foreach pass 1 2 3
+    op
+    let iset = $redox + (v(vint) - v(sum)) / 1e6 - (v(vth) - v(vsum)) / 1e7
+    set redox = "$&iset"
+    alter iredox dc = $redox
+  end
+  alter rdc = 1e7
   op
   let sum_err = abs(v(sum) - v(vsum))
   let vint_err = abs(v(vint) - v(vth))

@@ -9,9 +9,9 @@ deck that ``signoff sim`` writes at the nearest CI corner, with the model
 sections, temperature and supply rewritten by ``benches/crossings.py``.
 The two fast crossings share the decks written at the fast corner.
 
-Note that ``make crossings`` also runs the channel at ss, -20 C (the
-``--channel`` option), which takes far longer than the block benches. To
-run the block benches alone, use ``python3 benches/crossings.py``. It runs
+``make crossings-channel`` also runs the channel at ss, -20 C (the
+``--channel`` option), which takes far longer than the block benches.
+``benches/crossings.py`` runs
 two benches side by side (``--jobs``), each in one ngspice process on one
 thread, and prints every figure of a bench as it finishes. The run folders
 are in ``build/crossings/``, and the decks that signoff wrote are in

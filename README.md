@@ -403,7 +403,8 @@ leaves out.
 `make flow` places and routes the decimator. `make crossings` runs the
 block benches at the crossings of process, supply, temperature and
 passives that the CI corners do not cover, and writes its runs to
-`build/crossings/`.
+`build/crossings/`. `make crossings-channel` adds the channel steps at the
+cold crossing.
 
 The benches are in `benches/`. `channel.py` runs the channel steps as
 parallel ngspice processes, one thread each, beside the block decks that
