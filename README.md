@@ -39,14 +39,15 @@ below.
 
 ## Blocks
 
-Each analog block is one xschem leaf schematic in `xschem/`. The channel
-above them is hand-written SPICE in `spice/stico_channel.spice`, with
-estimated wire loads on WE, SUM, VINT, CLK and D.
+Each analog block is one xschem leaf schematic in `xschem/`, and each is
+drawn by its own script in `layout/`. The channel above them is
+hand-written SPICE in `spice/stico_channel.spice`, with estimated wire
+loads on the nets between the leaves (WE, SUM, VINT, CLK and D).
 
 | cell | contents |
 |---|---|
 | stico_bias | weak-inversion beta multiplier on rsil with start-up, 80 nA output units on rhigh degeneration under self-cascodes, VSUM, VTH = VDD/2, VDUMP follower |
-| stico_conveyor | wide-swing folded-cascode OTA with NMOS inputs, PMOS pass device in its own well, I_B of 400 nA, and I_B' fed by a 1:1 replica of I_B |
+| stico_conveyor | wide-swing folded-cascode OTA with NMOS inputs, PMOS pass device in its own well, I_B of 400 nA, and I_B' fed by a 1:1 replica of I_B; OTA_OUT and GATE are separate pins, joined in the channel |
 | stico_core | the integrator and the DAC below, drawn as one layout cell; INT_OUT and VINT are separate pins, joined in the channel |
 | stico_integrator (in stico_core) | PMOS-input folded cascode with a 1.28 uA tail, C_INT of four 1 pF cap_cmim units, reset switch |
 | stico_dac (in stico_core) | PMOS source and NMOS sink of Iref, each four self-cascoded units over rhigh beside an identical reference unit, steered by kit gates |
@@ -238,25 +239,38 @@ rise the comparator decides on VINT against VTH plus its offset. The DAC
 keeps the previous bit for tau_D and then takes the new one, so part of the
 previous packet falls in each cycle, and each switch adds its transition
 charge to SUM. VINT follows the charge within the integrator's range,
-scaled by its finite DC gain. Past that range the charge moves SUM
-instead, and charge that would take SUM outside its compliance window is
-lost. The input noise and the gain noise on Iref are seeded sequences with
-the densities that `.noise` gives.
+scaled by its finite DC gain. While a current flows into SUM the
+integrator lags, which lifts SUM and VINT together by the integrator's
+dynamic resistance times that current without moving the charge, and the
+comparator sees VINT so lifted. Past VINT's range the charge moves SUM
+instead, and charge that would take SUM outside its window is lost. The
+conveyor's zero-input offset adds to the input. The input noise and the
+gain noise on Iref are seeded sequences with the densities that `.noise`
+gives.
 
-The `sndr` bench runs the block decks below at its corner, one ngspice
-process each on one thread, and prints every parameter that it takes.
+`benches/blocks.py` runs the block decks below at the bench's corner, one
+ngspice process each on one thread, for the `sndr`, `channel`,
+`channel_fast_low_vdd` and `overload` benches, and `sndr` prints every
+parameter that it takes. The slow column is from run M.
 
-| parameter | taken from | slow corner (A) |
+| parameter | taken from | slow corner (M) |
 |---|---|---|
-| Iref source and sink | the DAC deck of `channel` | 278.68 and 277.86 nA |
+| Iref source and sink | the DAC deck of `channel` | 278.67 and 277.84 nA |
 | C_INT | the same deck | 4.416 pF |
-| transition charge at a D rise and a D fall | `dac_step`, five edges each | +1.705 and -0.963 fC |
-| tau_D | `comparator_tran` | 86.09 ns (3.3% of T) |
+| transition charge at a D rise and a D fall | `dac_step`, five edges each | +1.451 and -1.105 fC |
+| tau_D | `comparator_tran` | 88.72 ns (3.4% of T) |
 | comparator offset | `comparator_tran` decides 1 mV correctly, so 1 mV is taken | 1.0 mV |
-| VINT range about VTH and DC gain | `integrator_op`, where the gain falls under 40 dB | -0.366 to +0.379 V, 52.1 dB |
-| SUM compliance window about VSUM | the SUM budget; `dac_step` prints both halves at its ends | -0.10 to +0.20 V |
-| input noise, white and 1/f at 1 Hz | `noise` with both halves on SUM, fitted | 0.665 and 5.25 pA/rtHz |
-| gain noise on Iref, white and 1/f at 1 Hz | `noise` with the sink half alone, fitted | 2.92 and 47.6 ppm/rtHz |
+| VINT range about VTH and DC gain | `integrator_op`, to where the gain falls under 20 dB | -0.443 to +0.450 V, 52.1 dB |
+| dynamic resistance of SUM | `integrator_op`, SUM's excursion under its 320 nA steps | 75.0 kOhm |
+| SUM window about VSUM | `sum_window`, where the current into SUM moves by 1% of 320 nA, with the conveyor and the DAC in place | -0.104 to +0.391 V |
+| reset level, VSUM less VTH | `bias_op` | -0.171 V |
+| conveyor offset, I_B less I_B' | `conveyor_op` at zero input | -0.496 nA |
+| input noise, white and 1/f at 1 Hz | `noise` with both halves on SUM, fitted | 0.678 and 8.66 pA/rtHz |
+| gain noise on Iref, white and 1/f at 1 Hz | `noise` with the sink half alone, fitted | 3.13 and 57.7 ppm/rtHz |
+
+The upper end of the SUM window is the end of the sweep, 20 mV below
+VSET, at tt and slow. There the pass device, in triode, still carries the
+cell current, while at ff, 85 C, 1.08 V the window ends at +0.114 V.
 
 The bench then drives a 99.6 Hz sine (bin 34 of a 1024-point FFT of the
 codes) through the model and the bit-true sinc2 decimator, from -80 to
@@ -282,28 +296,49 @@ falling-edge variant at least 3 dB below in peak SNDR.
 
 At low amplitude the loop's own idle patterns set the floor. The ideal
 loop at the slow corner's Iref and tau_D reaches only 15 dB at -40 dBFS,
-and its dynamic range by the same extrapolation is 57.1 dB. The 66 dB
-stretch is therefore out of reach of this loop as it stands. At the slow
-corner the 0.8 nA between the DAC halves and the net 0.74 fC of each pair
-of transitions act as a small DC input, whose idle tones near 760 Hz lie
-about 58 dB below full scale at the lowest amplitudes.
+and its dynamic range by the same extrapolation is 57.1 dB, while run M
+gives 61.4 dB with the block parameters, whose small DC terms (the 0.8 nA
+between the DAC halves, the net transition charge and the conveyor
+offset) break up the idle patterns. The 66 dB stretch is out of reach of
+this loop as it stands.
 
-Note that the model is conservative in three places. Charge past the end
-of VINT's range is put on C_INT alone, without SUM's own capacitance, so
-SUM moves sooner. Both DAC halves count as input noise, where only one is
-on SUM at a time. The sink half's whole noise also counts as gain noise.
-The model leaves out the comparator's kickback and any leakage at SUM.
+Note that the model is conservative in two places. Both DAC halves count
+as input noise, where only one is on SUM at a time, and the sink half's
+whole noise also counts as gain noise. The model leaves out the
+comparator's kickback, any leakage at SUM, the gain's fall near the rails
+and the cell's charge when SUM comes close to WE in overload, which is
+why its overload rows are still open (see below).
 
-At fast, VINT reaches the end of its range from -1 dBFS up, SUM moves by
--91 to +100 mV there, and from -0.5 dBFS it reaches the -100 mV edge of
-its window, where charge is lost. Note that -1 dBFS of the fast corner's
-Iref is a peak of 343 nA, beyond the +-250 nA input range. At tt VINT
-reaches the end of its range from -0.5 dBFS, and SUM moves by less than
-10 mV.
+### The model against the transistors
 
-`stico.mean_current` measures the model's mean input over a window of
-whole cycles as `model/meas.py` does on the transistors, for the
-comparison with the channel, which the channel bench does not make yet.
+`channel` runs the noiseless model on each of its steps with the
+parameters of the block decks at that corner and compares, step by step:
+
+| row | figure | limit |
+|---|---|---|
+| model_agreement | mean current, worst step | 0.5% FS |
+| model_ones | ones density over the window | 0.0625 |
+| model_vint_swing | VINT's swing, on the steps of 100 nA and more | 60 mV |
+| model_sum | both ends of SUM's excursion about VSUM | 15 mV |
+| model_delay | the model's tau_D against the loop delay read from the bit edges | 10 ns |
+
+A first-order loop's mean current hardly depends on C_INT, tau_D or the
+integrator's gain, so the mean alone cannot catch a wrong model. On the
+channel run at tt recorded in `tests/cases/channel_tt_steps.json`, the
+block decks' own parameters meet every row, while a doubled C_INT moves
+VINT's swing by 206 mV, a zero tau_D moves the delay by 55.5 ns, and a
+20 dB integrator moves SUM's ends by 29 mV and VINT's swing by 42 mV.
+`tests/test_model_rows.py` holds that each of the three fails a row.
+VINT's swing is not compared below 100 nA, because there the loop's idle
+pattern may settle with a period of two or of four cycles, which doubles
+the swing on a difference of a few millivolts (0.25 V on the transistors
+and 0.48 V in the model at zero input, tt).
+
+The `overload` bench holds the channel at 1.1 and 1.3 times the measured
+full scale for 24 cycles, then at 0 nA for 24, and runs the model on the
+same input. It prints the cycles until the charge still held beyond the
+zero-input band is under 0.1% FS over a 128-cycle frame, which is VINT
+within 27 mV of that band at tt.
 
 ## Decimator
 
