@@ -22,7 +22,7 @@ cset vset 0 5p
 ccell vset_src m 100p
 rsol m we 10k
 cpad we 0 2p
-xconv vdd_load vss vset we sum l_iconvp l_iconva pass_gate pass_gate stico_conveyor
+xconv vdd_load vss vset we sum l_iconvp l_iconva pass_gate pass_gate vdd_load vss we_ready stico_conveyor
 csum sum 0 40f
 
 * gate loads of the integrator and comparator inputs

@@ -25,7 +25,7 @@ cwe we 0 60f
 vsum sum 0 0.4
 csum sum 0 40f
 
-xdut vdd vss vset we sum iconvp iconva ota_out pass_gate stico_conveyor
+xdut vdd vss vset we sum iconvp iconva ota_out pass_gate vdd vss we_ready stico_conveyor
 
 * OTA_OUT joins GATE through rjoin; roff and rhold stay open until the deck
 * turns the pass device off to read I_B and I_B' on bench sources

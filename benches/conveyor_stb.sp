@@ -26,7 +26,7 @@ cwe we 0 60f
 
 csum sum 0 40f
 
-xdut vdd vss vset we sum iconvp iconva ota_out pass_gate stico_conveyor
+xdut vdd vss vset we sum iconvp iconva ota_out pass_gate vdd vss we_ready stico_conveyor
 
 * Tian probe between the conveyor's OTA_OUT and GATE pins: a series
 * voltage, and a current into the pass gate

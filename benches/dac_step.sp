@@ -20,7 +20,7 @@ cset vset 0 5p
 ccell vset_src m 100p
 rsol m we 10k
 cpad we 0 2p
-xconv vdd vss vset we conv_sum iconvp iconva pass_gate pass_gate stico_conveyor
+xconv vdd vss vset we conv_sum iconvp iconva pass_gate pass_gate vdd vss we_ready stico_conveyor
 vconvsum conv_sum vsum 0
 cvth vth 0 20f
 cvdump vdump 0 20f

@@ -23,7 +23,7 @@ ccell ce m 100p
 rsol m we 10k
 cpad we 0 2p
 cwe we 0 60f
-xconv vdd 0 vset we sum iconvp iconva pass_gate pass_gate stico_conveyor
+xconv vdd 0 vset we sum iconvp iconva pass_gate pass_gate vdd 0 we_ready stico_conveyor
 cvdump vdump 0 20f
 
 * core with its loads: SUM wiring, VINT wire and the real comparator; both

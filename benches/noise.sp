@@ -21,7 +21,7 @@ cpad we 0 2p
 vdb d_b 0 {vdd}
 xbias vdd vss vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
 xcore vdd vss sum vsum vint vint vdd iinta vdd d_b vdump idacp idacn stico_core
-xconv vdd vss vset we sum iconvp iconva pass_gate pass_gate stico_conveyor
+xconv vdd vss vset we sum iconvp iconva pass_gate pass_gate vdd vss we_ready stico_conveyor
 xcmp vdd vss vint vth 0 vdd dq dqb stico_comparator
 cwe we 0 60f
 csum sum 0 40f

@@ -18,7 +18,7 @@ cset vset 0 5p
 ccell vset_src m 100p
 rsol m we 10k
 cpad we 0 2p
-xconv vdd vss vset we sum iconvp iconva pass_gate pass_gate stico_conveyor
+xconv vdd vss vset we sum iconvp iconva pass_gate pass_gate vdd vss we_ready stico_conveyor
 csum sum 0 40f
 cvsum vsum 0 20f
 cvth vth 0 20f

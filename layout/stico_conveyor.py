@@ -395,6 +395,111 @@ def draw_p_resistors(sheet):
         riser(sheet, x, y[k], "Metal1", TRACK[net], "Metal2")
 
 
+def widen_gate(sheet, device):
+    # widen a 0.13 um gate bar under its contact, as on MPASS
+    sheet.rect("GatPoly", device.left() - 0.15, device.gate_y - 0.18, device.right() + 0.22, device.gate_y + 0.18)
+    sheet.rect("Metal1", device.left() - 0.1, device.gate_y - 0.13, device.right() + 0.16, device.gate_y + 0.13)
+
+
+def draw_precharge(sheet):
+    # place MPRE in the mirror well, VSET on the left strip and WE on the right
+    mpre = Transistor(sheet, "pmos", 200.0, 53.0, 1, 0.13)
+    mpre.connect_gates("top")
+    widen_gate(sheet, mpre)
+    strip_y = 53.25
+
+    # bring VSET over from the input pair on Metal2, above the OTA's tracks
+    vset_x, vset_y = 199.2, 61.8
+    riser(sheet, 148.2, 47.0, "Metal3", vset_y, "Metal2")
+    sheet.wire("Metal2", 148.2, vset_y, vset_x, vset_y, 0.4)
+    sheet.wire("Metal1", vset_x, strip_y, mpre.x(0), strip_y, 0.26)
+    jog(sheet, vset_x, strip_y, "Metal1", vset_y, "Metal2")
+
+    # take WE up to its track, and PRE_N out of the gate bar
+    sheet.wire("Metal1", mpre.x(1), strip_y, 201.6, strip_y, 0.26)
+    riser(sheet, 201.6, strip_y, "Metal1", TRACK["WE"], "Metal2")
+    sheet.rect("Metal1", 198.2, mpre.gate_y - 0.13, mpre.left(), mpre.gate_y + 0.13)
+    riser(sheet, 198.2, mpre.gate_y, "Metal1", 58.5, "Metal3")
+    sheet.label("Metal3", 197.7, 57.5, 198.7, 58.5, "PRE_N")
+
+
+def draw_ready(sheet):
+    # set the latch tracks: Metal2 over the PMOS and the NMOS, Metal3 risers between
+    upper = {"READY": 58.6, "ready_b": 59.4, "PRE": 60.2}
+    lower = {"READY": 35.2, "ready_b": 36.0, "PRE": 36.8}
+    column = {"READY": 296.0, "ready_b": 297.5, "PRE": 299.0}
+    ends = {net: [column[net]] for net in column}
+    lower_ends = {net: [column[net]] for net in column}
+
+    # place the PMOS: MDP, MDE, MIP and MKP, sources on the well ring
+    row = 52.5
+    well_tap = P_RING[0] + 0.9
+    mdp = Transistor(sheet, "pmos", 254.0, row, 4, 0.13)
+    mde = Transistor(sheet, "pmos", 256.5, row, 0.5, 0.13)
+    mip = Transistor(sheet, "pmos", 264.0, row, 0.5, 0.13)
+    mkp = Transistor(sheet, "pmos", 268.0, 53.0, 0.15, 20)
+    for device in (mde, mdp, mip, mkp):
+        device.connect_gates("top")
+    for device in (mde, mdp, mip):
+        widen_gate(sheet, device)
+    for device in (mdp, mip, mkp):
+        device.extend([0], well_tap)
+
+    # join det_d from MDP to MDE, and OTA_OUT to the MDP gate
+    sheet.wire("Metal1", mdp.x(1), row + 0.25, mde.x(0), row + 0.25, 0.26)
+    sheet.wire("Metal1", mdp.left(), mdp.gate_y, 260.0, mdp.gate_y, 0.26)
+    riser(sheet, 260.0, 46.6, "Metal2", mdp.gate_y, "Metal1")
+
+    # drop the PMOS terminals onto the upper tracks
+    sheet.rect("Metal1", mde.right(), mde.gate_y - 0.13, 258.6, mde.gate_y + 0.13)
+    riser(sheet, 258.6, mde.gate_y, "Metal1", upper["PRE"], "Metal2")
+    ends["PRE"].append(258.6)
+    riser(sheet, mde.x(1), row + 0.25, "Metal1", upper["READY"], "Metal2")
+    ends["READY"].append(mde.x(1))
+    sheet.wire("Metal1", 263.2, mip.gate_y, mip.right(), mip.gate_y, 0.26)
+    riser(sheet, 263.2, mip.gate_y, "Metal1", upper["READY"], "Metal2")
+    sheet.wire("Metal1", mip.x(1), row + 0.25, 265.5, row + 0.25, 0.26)
+    riser(sheet, 265.5, row + 0.25, "Metal1", upper["ready_b"], "Metal2")
+    ends["ready_b"].append(265.5)
+    riser(sheet, 278.0, mkp.gate_y, "Metal1", upper["ready_b"], "Metal2")
+    sheet.wire("Metal1", mkp.x(1), 53.15, 289.5, 53.15, 0.26)
+    riser(sheet, 289.5, 53.15, "Metal1", upper["READY"], "Metal2")
+
+    # place the NMOS: MCLR, MIN and MKN, sources down to the ring
+    row = 33.0
+    ground = OTA_RING[0] + 0.9
+    mclr = Transistor(sheet, "nmos", 266.0, row, 0.5, 0.13)
+    mn = Transistor(sheet, "nmos", 270.0, row, 0.3, 0.13)
+    mkn = Transistor(sheet, "nmos", 274.0, row, 0.15, 20)
+    for device in (mclr, mn, mkn):
+        device.connect_gates("top")
+        device.extend([1], ground)
+    for device in (mclr, mn):
+        widen_gate(sheet, device)
+
+    # drop the NMOS terminals onto the lower tracks
+    for device, drain_net, gate_net, gate_x in ((mclr, "READY", "PRE", 267.5), (mn, "ready_b", "READY", 271.5),
+                                                (mkn, "READY", "ready_b", 284.0)):
+        drain_x = device.x(0) - 0.95
+        drain_y = (device.strips[0].bottom + device.strips[0].top) / 2
+        sheet.wire("Metal1", drain_x, drain_y, device.x(0), drain_y, 0.26)
+        riser(sheet, drain_x, drain_y, "Metal1", lower[drain_net], "Metal2")
+        lower_ends[drain_net].append(drain_x)
+        if gate_x > device.right():
+            sheet.rect("Metal1", device.right(), device.gate_y - 0.13, gate_x, device.gate_y + 0.13)
+        riser(sheet, gate_x, device.gate_y, "Metal1", lower[gate_net], "Metal2")
+        lower_ends[gate_net].append(gate_x)
+
+    # run the tracks and join them up the right side
+    for tracks, spans in ((upper, ends), (lower, lower_ends)):
+        for net, y in tracks.items():
+            sheet.wire("Metal2", min(spans[net]), y, max(spans[net]), y, 0.4)
+    for net in column:
+        riser(sheet, column[net], lower[net], "Metal2", upper[net], "Metal2")
+    sheet.label("Metal3", 295.5, 42.0, 296.5, 43.0, "READY")
+    sheet.label("Metal3", 298.5, 44.0, 299.5, 45.0, "PRE")
+
+
 def main(path):
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -405,6 +510,8 @@ def main(path):
     draw_pass(sheet)
     draw_mirror(sheet)
     draw_p_resistors(sheet)
+    draw_precharge(sheet)
+    draw_ready(sheet)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
     size = sheet.cell.dbbox()

@@ -10,16 +10,21 @@ xbias VDD VSS vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
 * joined here
 xcore VDD VSS sum vsum vint vint rst_core_n iinta d d_b vdump idacp idacn stico_core
 
-* conveyor; OTA_OUT and GATE are joined here
-xconv VDD VSS VSET WE sum iconvp iconva pass_gate pass_gate stico_conveyor
+* conveyor; OTA_OUT and GATE are joined here, and its precharge and
+* WE-ready latch follow the reset
+xconv VDD VSS VSET WE sum iconvp iconva pass_gate pass_gate rst_buf pre we_ready stico_conveyor
 
 * comparator and retiming
 xcmp VDD VSS vint vth clk_core rst_core_n d d_b stico_comparator
 
 * clock, reset and bit buffers
 xclkbuf clk_core CLK VDD VSS sg13g2_buf_2
-xrstbuf rst_core_n RST_N VDD VSS sg13g2_buf_1
+xrstbuf rst_buf RST_N VDD VSS sg13g2_buf_1
+xrstinv pre rst_buf VDD VSS sg13g2_inv_1
 xbitbuf BIT d VDD VSS sg13g2_buf_1
+
+* hold the core and the comparator in reset until WE is ready
+xrstand rst_core_n rst_buf we_ready VDD VSS sg13g2_and2_1
 
 * estimated wire loads
 * WE runs from the pad ring, so it carries the longest route

@@ -208,3 +208,58 @@ C {sg13g2_pr/cap_cmim.sym} 2800 -100 0 0 {name=CC model=cap_cmim w=6.6e-6 l=6.6e
 C {lab_pin.sym} 2800 -130 0 1 {name=l127 lab=OTA_OUT}
 C {lab_pin.sym} 2800 -70 0 1 {name=l128 lab=VSS}
 T {6.6u square: GBW about 17 MHz into the pass gate} 2760 -20 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -520 0 0 {name=p11 lab=PRE_N}
+C {ipin.sym} -400 -480 0 0 {name=p12 lab=PRE}
+C {opin.sym} -400 -440 0 0 {name=p13 lab=READY}
+T {precharge} 3200 -940 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -800 0 0 {name=MPRE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -830 0 1 {name=l135 lab=VSET}
+C {lab_pin.sym} 3180 -800 0 0 {name=l136 lab=PRE_N}
+C {lab_pin.sym} 3220 -770 0 1 {name=l137 lab=WE}
+C {lab_pin.sym} 3220 -800 0 1 {name=l138 lab=VDD}
+T {1u/0.13u: under 5 kOhm, small beside the cell's and the VSET source's
+10 kOhm each, with little channel charge to leave on WE at release} 3140 -740 0 0 0.2 0.2 {}
+T {WE-ready latch, set once the OTA output leaves its rail} 3600 -940 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -800 0 0 {name=MDP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -830 0 1 {name=l139 lab=VDD}
+C {lab_pin.sym} 3580 -800 0 0 {name=l140 lab=OTA_OUT}
+C {lab_pin.sym} 3620 -770 0 1 {name=l141 lab=det_d}
+C {lab_pin.sym} 3620 -800 0 1 {name=l142 lab=VDD}
+T {4u/0.13u: beats MKN once OTA_OUT is 0.47 V below VDD at slow, where the
+pass gate sits under 0.5 V; about 5 fF on OTA_OUT. Its source stays on VDD and
+its drain near it, so that setting the latch does not kick the pass gate} 3660 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -650 0 0 {name=MDE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -680 0 1 {name=l143 lab=det_d}
+C {lab_pin.sym} 3580 -650 0 0 {name=l144 lab=PRE}
+C {lab_pin.sym} 3620 -620 0 1 {name=l145 lab=READY}
+C {lab_pin.sym} 3620 -650 0 1 {name=l146 lab=VDD}
+T {off in reset, so the detector never fights MCLR} 3660 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -450 0 0 {name=MCLR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -480 0 1 {name=l147 lab=READY}
+C {lab_pin.sym} 3580 -450 0 0 {name=l148 lab=PRE}
+C {lab_pin.sym} 3620 -420 0 1 {name=l149 lab=VSS}
+C {lab_pin.sym} 3620 -450 0 1 {name=l150 lab=VSS}
+T {0.5u/0.13u: clears READY in reset, many times MKP} 3540 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -450 0 0 {name=MKN l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 -480 0 1 {name=l151 lab=READY}
+C {lab_pin.sym} 3880 -450 0 0 {name=l152 lab=ready_b}
+C {lab_pin.sym} 3920 -420 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 3920 -450 0 1 {name=l154 lab=VSS}
+T {0.15u/20u keepers: strong enough to hold READY against
+leakage, weak enough for MDP and MCLR to overturn} 3960 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -650 0 0 {name=MKP l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 -680 0 1 {name=l155 lab=VDD}
+C {lab_pin.sym} 3880 -650 0 0 {name=l156 lab=ready_b}
+C {lab_pin.sym} 3920 -620 0 1 {name=l157 lab=READY}
+C {lab_pin.sym} 3920 -650 0 1 {name=l158 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -650 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4320 -680 0 1 {name=l159 lab=VDD}
+C {lab_pin.sym} 4280 -650 0 0 {name=l160 lab=READY}
+C {lab_pin.sym} 4320 -620 0 1 {name=l161 lab=ready_b}
+C {lab_pin.sym} 4320 -650 0 1 {name=l162 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 -450 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4320 -480 0 1 {name=l163 lab=ready_b}
+C {lab_pin.sym} 4280 -450 0 0 {name=l164 lab=READY}
+C {lab_pin.sym} 4320 -420 0 1 {name=l165 lab=VSS}
+C {lab_pin.sym} 4320 -450 0 1 {name=l166 lab=VSS}
+T {full-swing inverter, so neither state draws current} 4240 -360 0 0 0.2 0.2 {}
