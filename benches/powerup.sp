@@ -119,17 +119,17 @@ if t_supply < 0
   quit 1
 end
 
-* find the last time in reset that WE was 1 mV or more from VSET
+* find when WE came within 1 mV of VSET for good, and when READY last rose, in reset
+let half = vfinal / 2
 let we_gap = abs(v(we) - v(vset))
 let t_precharged = vecmax(time * (we_gap ge 1e-3) * (time lt 100u))
-if t_precharged > 99.9u
-  echo "powerup: WE was still more than 1 mV from VSET at the release"
-end
-let we_ready_us = (t_precharged - t_supply) * 1e6
-echo "we_ready_us = $&we_ready_us"
+let precharge_us = (t_precharged - t_supply) * 1e6
+echo "precharge_us = $&precharge_us"
+let t_ready = vecmax(time * (v(xch.we_ready) lt half) * (time lt 100u))
+let ready_us = (t_ready - t_supply) * 1e6
+echo "ready_us = $&ready_us"
 
 * find the release of the internal reset, which must come once and after RST_N
-let half = vfinal / 2
 let early = vecmax(v(xch.rst_core_n) * (time gt 10u) * (time lt 100u))
 if early > half
   echo "powerup: the internal reset rose before RST_N"
@@ -151,6 +151,12 @@ let settle_us = (t_release - t_supply) * 1e6
 echo "settle_us = $&settle_us"
 let release_delay_ns = (t_release - 100u) * 1e9
 echo "release_delay_ns = $&release_delay_ns"
+
+* measure how far WE moves over the release
+let we_before = 0
+meas tran we_before find v(we) at=99.9u > /dev/null
+let release_step_mv = 1e3 * vecmax(abs(v(we) - we_before) * (time ge 100u) * (time le 102u))
+echo "release_step_mv = $&release_step_mv"
 
 * check the ranges from the fourth and the eighth cycle after the release
 let period = 2.604167e-6

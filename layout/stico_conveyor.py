@@ -425,61 +425,73 @@ def draw_precharge(sheet):
 
 def draw_ready(sheet):
     # set the latch tracks: Metal2 over the PMOS and the NMOS, Metal3 risers between
-    upper = {"READY": 58.6, "ready_b": 59.4, "PRE": 60.2}
+    upper = {"READY": 58.6, "ready_b": 59.4}
     lower = {"READY": 35.2, "ready_b": 36.0, "PRE": 36.8}
     column = {"READY": 296.0, "ready_b": 297.5, "PRE": 299.0}
-    ends = {net: [column[net]] for net in column}
-    lower_ends = {net: [column[net]] for net in column}
+    upper_ends = {net: [column[net]] for net in upper}
+    lower_ends = {net: [column[net]] for net in lower}
 
-    # place the PMOS: MDP, MDE, MIP and MKP, sources on the well ring
+    # place the PMOS: MDP, MIP and MKP, sources on the well ring
     row = 52.5
     well_tap = P_RING[0] + 0.9
     mdp = Transistor(sheet, "pmos", 254.0, row, 4, 0.13)
-    mde = Transistor(sheet, "pmos", 256.5, row, 0.5, 0.13)
     mip = Transistor(sheet, "pmos", 264.0, row, 0.5, 0.13)
     mkp = Transistor(sheet, "pmos", 268.0, 53.0, 0.15, 20)
-    for device in (mde, mdp, mip, mkp):
-        device.connect_gates("top")
-    for device in (mde, mdp, mip):
-        widen_gate(sheet, device)
     for device in (mdp, mip, mkp):
+        device.connect_gates("top")
         device.extend([0], well_tap)
+    for device in (mdp, mip):
+        widen_gate(sheet, device)
 
-    # join det_d from MDP to MDE, and OTA_OUT to the MDP gate
-    sheet.wire("Metal1", mdp.x(1), row + 0.25, mde.x(0), row + 0.25, 0.26)
+    # join OTA_OUT to the MDP gate
     sheet.wire("Metal1", mdp.left(), mdp.gate_y, 260.0, mdp.gate_y, 0.26)
     riser(sheet, 260.0, 46.6, "Metal2", mdp.gate_y, "Metal1")
 
     # drop the PMOS terminals onto the upper tracks
-    sheet.rect("Metal1", mde.right(), mde.gate_y - 0.13, 258.6, mde.gate_y + 0.13)
-    riser(sheet, 258.6, mde.gate_y, "Metal1", upper["PRE"], "Metal2")
-    ends["PRE"].append(258.6)
-    riser(sheet, mde.x(1), row + 0.25, "Metal1", upper["READY"], "Metal2")
-    ends["READY"].append(mde.x(1))
+    riser(sheet, mdp.x(1), 54.5, "Metal1", upper["READY"], "Metal2")
+    upper_ends["READY"].append(mdp.x(1))
     sheet.wire("Metal1", 263.2, mip.gate_y, mip.right(), mip.gate_y, 0.26)
     riser(sheet, 263.2, mip.gate_y, "Metal1", upper["READY"], "Metal2")
     sheet.wire("Metal1", mip.x(1), row + 0.25, 265.5, row + 0.25, 0.26)
     riser(sheet, 265.5, row + 0.25, "Metal1", upper["ready_b"], "Metal2")
-    ends["ready_b"].append(265.5)
+    upper_ends["ready_b"].append(265.5)
     riser(sheet, 278.0, mkp.gate_y, "Metal1", upper["ready_b"], "Metal2")
     sheet.wire("Metal1", mkp.x(1), 53.15, 289.5, 53.15, 0.26)
     riser(sheet, 289.5, 53.15, "Metal1", upper["READY"], "Metal2")
 
-    # place the NMOS: MCLR, MIN and MKN, sources down to the ring
+    # place the NMOS: MCLR2 and MCLR in series, then MIN and MKN, sources down to the ring
     row = 33.0
     ground = OTA_RING[0] + 0.9
+    mclr2 = Transistor(sheet, "nmos", 263.3, row, 0.15, 1)
     mclr = Transistor(sheet, "nmos", 266.0, row, 0.5, 0.13)
     mn = Transistor(sheet, "nmos", 270.0, row, 0.3, 0.13)
     mkn = Transistor(sheet, "nmos", 274.0, row, 0.15, 20)
-    for device in (mclr, mn, mkn):
+    for device in (mclr2, mclr, mn, mkn):
         device.connect_gates("top")
+    mclr2.extend([0], ground)
+    for device in (mn, mkn):
         device.extend([1], ground)
     for device in (mclr, mn):
         widen_gate(sheet, device)
 
-    # drop the NMOS terminals onto the lower tracks
-    for device, drain_net, gate_net, gate_x in ((mclr, "READY", "PRE", 267.5), (mn, "ready_b", "READY", 271.5),
-                                                (mkn, "READY", "ready_b", 284.0)):
+    # join clr_m, and bring OTA_OUT down from the compensation cap's exit to MCLR2
+    sheet.wire("Metal1", mclr2.x(1), 33.15, mclr.x(0), 33.15, 0.26)
+    centre = (mclr2.left() + mclr2.right()) / 2
+    sheet.via_stack(centre, mclr2.gate_y, "Metal1", "Metal3")
+    sheet.wire("Metal3", centre, mclr2.gate_y, centre, 37.6, 0.4)
+    sheet.wire("Metal3", 260.0, 37.6, centre, 37.6, 0.4)
+    sheet.wire("Metal3", 260.0, 37.6, 260.0, 38.8, 0.4)
+
+    # take MCLR's drain to READY and its gate to PRE
+    sheet.wire("Metal1", mclr.x(1), 33.25, 267.5, 33.25, 0.26)
+    riser(sheet, 267.5, 33.25, "Metal1", lower["READY"], "Metal2")
+    lower_ends["READY"].append(267.5)
+    sheet.rect("Metal1", 265.6, mclr.gate_y - 0.13, mclr.left(), mclr.gate_y + 0.13)
+    riser(sheet, 265.6, mclr.gate_y, "Metal1", lower["PRE"], "Metal2")
+    lower_ends["PRE"].append(265.6)
+
+    # drop MIN and MKN onto the lower tracks
+    for device, drain_net, gate_net, gate_x in ((mn, "ready_b", "READY", 271.5), (mkn, "READY", "ready_b", 284.0)):
         drain_x = device.x(0) - 0.95
         drain_y = (device.strips[0].bottom + device.strips[0].top) / 2
         sheet.wire("Metal1", drain_x, drain_y, device.x(0), drain_y, 0.26)
@@ -490,15 +502,15 @@ def draw_ready(sheet):
         riser(sheet, gate_x, device.gate_y, "Metal1", lower[gate_net], "Metal2")
         lower_ends[gate_net].append(gate_x)
 
-    # run the tracks and join them up the right side
-    for tracks, spans in ((upper, ends), (lower, lower_ends)):
+    # run the tracks, and join READY and ready_b up the right side
+    for tracks, spans in ((upper, upper_ends), (lower, lower_ends)):
         for net, y in tracks.items():
             sheet.wire("Metal2", min(spans[net]), y, max(spans[net]), y, 0.4)
-    for net in column:
+    for net in upper:
         riser(sheet, column[net], lower[net], "Metal2", upper[net], "Metal2")
+    riser(sheet, column["PRE"], lower["PRE"], "Metal2", 45.0, "Metal3")
     sheet.label("Metal3", 295.5, 42.0, 296.5, 43.0, "READY")
     sheet.label("Metal3", 298.5, 44.0, 299.5, 45.0, "PRE")
-
 
 def main(path):
     layout = pya.Layout()

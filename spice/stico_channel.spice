@@ -10,9 +10,8 @@ xbias VDD VSS vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
 * joined here
 xcore VDD VSS sum vsum vint vint rst_core_n iinta d d_b vdump idacp idacn stico_core
 
-* conveyor; OTA_OUT and GATE are joined here, and its precharge and
-* WE-ready latch follow the reset
-xconv VDD VSS VSET WE sum iconvp iconva pass_gate pass_gate rst_buf pre we_ready stico_conveyor
+* conveyor; OTA_OUT and GATE are joined here
+xconv VDD VSS VSET WE sum iconvp iconva pass_gate pass_gate pre_n pre we_ready stico_conveyor
 
 * comparator and retiming
 xcmp VDD VSS vint vth clk_core rst_core_n d d_b stico_comparator
@@ -23,7 +22,9 @@ xrstbuf rst_buf RST_N VDD VSS sg13g2_buf_1
 xrstinv pre rst_buf VDD VSS sg13g2_inv_1
 xbitbuf BIT d VDD VSS sg13g2_buf_1
 
-* hold the core and the comparator in reset until WE is ready
+* precharge WE in reset until it is ready, and hold the core and the
+* comparator in reset until then
+xpreor pre_n rst_buf we_ready VDD VSS sg13g2_or2_1
 xrstand rst_core_n rst_buf we_ready VDD VSS sg13g2_and2_1
 
 * estimated wire loads

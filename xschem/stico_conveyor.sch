@@ -218,28 +218,30 @@ C {lab_pin.sym} 3180 -800 0 0 {name=l136 lab=PRE_N}
 C {lab_pin.sym} 3220 -770 0 1 {name=l137 lab=WE}
 C {lab_pin.sym} 3220 -800 0 1 {name=l138 lab=VDD}
 T {1u/0.13u: under 5 kOhm, small beside the cell's and the VSET source's
-10 kOhm each, with little channel charge to leave on WE at release} 3140 -740 0 0 0.2 0.2 {}
-T {WE-ready latch, set once the OTA output leaves its rail} 3600 -940 0 0 0.3 0.3 {}
+10 kOhm each, with little channel charge to leave on WE when it opens} 3140 -740 0 0 0.2 0.2 {}
+T {PRE_N must open MPRE as soon as READY rises. Held closed in reset, MPRE
+would carry the OTA offset over its own resistance (about 200 nA at fast)
+and hand that current to the loop at the release, a step of 2 mV on WE} 3140 -680 0 0 0.2 0.2 {}
+T {WE-ready latch: follows the OTA in reset, and only sets after it} 3600 -940 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -800 0 0 {name=MDP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -830 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 3580 -800 0 0 {name=l140 lab=OTA_OUT}
-C {lab_pin.sym} 3620 -770 0 1 {name=l141 lab=det_d}
+C {lab_pin.sym} 3620 -770 0 1 {name=l141 lab=READY}
 C {lab_pin.sym} 3620 -800 0 1 {name=l142 lab=VDD}
-T {4u/0.13u: beats MKN once OTA_OUT is 0.47 V below VDD at slow, where the
-pass gate sits under 0.5 V; about 5 fF on OTA_OUT. Its source stays on VDD and
-its drain near it, so that setting the latch does not kick the pass gate} 3660 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -650 0 0 {name=MDE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 -680 0 1 {name=l143 lab=det_d}
-C {lab_pin.sym} 3580 -650 0 0 {name=l144 lab=PRE}
-C {lab_pin.sym} 3620 -620 0 1 {name=l145 lab=READY}
-C {lab_pin.sym} 3620 -650 0 1 {name=l146 lab=VDD}
-T {off in reset, so the detector never fights MCLR} 3660 -660 0 0 0.2 0.2 {}
+T {4u/0.13u: wins once OTA_OUT is about 0.47 V below VDD at slow, where the
+pass gate sits under 0.5 V in operation; about 5 fF on OTA_OUT} 3660 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -450 0 0 {name=MCLR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 -480 0 1 {name=l147 lab=READY}
-C {lab_pin.sym} 3580 -450 0 0 {name=l148 lab=PRE}
-C {lab_pin.sym} 3620 -420 0 1 {name=l149 lab=VSS}
-C {lab_pin.sym} 3620 -450 0 1 {name=l150 lab=VSS}
-T {0.5u/0.13u: clears READY in reset, many times MKP} 3540 -380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3620 -480 0 1 {name=l143 lab=READY}
+C {lab_pin.sym} 3580 -450 0 0 {name=l144 lab=PRE}
+C {lab_pin.sym} 3620 -420 0 1 {name=l145 lab=clr_m}
+C {lab_pin.sym} 3620 -450 0 1 {name=l146 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -300 0 0 {name=MCLR2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -330 0 1 {name=l147 lab=clr_m}
+C {lab_pin.sym} 3580 -300 0 0 {name=l148 lab=OTA_OUT}
+C {lab_pin.sym} 3620 -270 0 1 {name=l149 lab=VSS}
+C {lab_pin.sym} 3620 -300 0 1 {name=l150 lab=VSS}
+T {0.15u/1u: clears READY in reset while OTA_OUT is at its rail, and is
+far weaker than MDP once it leaves; about 1.5 fF on OTA_OUT} 3660 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -450 0 0 {name=MKN l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -480 0 1 {name=l151 lab=READY}
 C {lab_pin.sym} 3880 -450 0 0 {name=l152 lab=ready_b}
