@@ -97,6 +97,7 @@ rbf5 bf5 0 1meg
 vbrst brst 0 pwl(0 0 1.000000e-04 0 1.000005e-04 1 1.000010e-04 0 1.000015e-04 1 1.000020e-04 0 1.000025e-04 1 1.000030e-04 0 1.000035e-04 1 1.000040e-04 0 1.000045e-04 1 1.000050e-04 0 1.000055e-04 1 1.000060e-04 0 1.000065e-04 1 1.000070e-04 0 1.000075e-04 1 1.000080e-04 0 1.000085e-04 1 1.000090e-04 0 1.000095e-04 1 1.000100e-04 0 1.000105e-04 1 1.000110e-04 0 1.000115e-04 1 1.000120e-04 0 1.000125e-04 1 1.000130e-04 0 1.000135e-04 1 1.000140e-04 0 1.000145e-04 1 1.000150e-04 0 1.000155e-04 1 1.000160e-04 0 1.000165e-04 1 1.000170e-04 0 1.000175e-04 1 1.000180e-04 0 1.000185e-04 1 1.000190e-04 0 1.000195e-04 1 1.000200e-04 0)
 rbrst brst 0 1meg
 
+* solver setting of the channel's step decks
 .option reltol=1e-5
 
 .save v(vdd) v(vset) v(we) v(clk) v(rst_n) v(xch.rst_core_n) v(xch.we_ready) v(xch.pass_gate)
