@@ -228,7 +228,7 @@ C {lab_pin.sym} 3620 -830 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 3580 -800 0 0 {name=l140 lab=OTA_OUT}
 C {lab_pin.sym} 3620 -770 0 1 {name=l141 lab=READY}
 C {lab_pin.sym} 3620 -800 0 1 {name=l142 lab=VDD}
-T {4u/0.13u: wins once OTA_OUT is about 0.47 V below VDD at slow, where the
+T {4u/0.13u: wins once OTA_OUT is about 0.5 V below VDD at slow, where the
 pass gate sits under 0.5 V in operation; about 5 fF on OTA_OUT} 3660 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -450 0 0 {name=MCLR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -480 0 1 {name=l143 lab=READY}
