@@ -11,7 +11,7 @@ xbias VDD VSS vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
 xcore VDD VSS sum vsum vint vint rst_core_n iinta d d_b vdump idacp idacn stico_core
 
 * conveyor; OTA_OUT and GATE are joined here
-xconv VDD VSS VSET WE sum iconvp iconva pass_gate pass_gate we_ready pre we_ready stico_conveyor
+xconv VDD VSS VSET WE sum iconvp iconva pass_gate pass_gate pre_n pre we_ready stico_conveyor
 
 * comparator and retiming
 xcmp VDD VSS vint vth clk_core rst_core_n d d_b stico_comparator
@@ -22,8 +22,9 @@ xrstbuf rst_buf RST_N VDD VSS sg13g2_buf_1
 xrstinv pre rst_buf VDD VSS sg13g2_inv_1
 xbitbuf BIT d VDD VSS sg13g2_buf_1
 
-* hold the core and the comparator in reset until WE is ready; READY
-* itself ends the precharge, so that a release before then still finishes it
+* precharge WE in reset until it is ready, and hold the core and the
+* comparator in reset until then
+xpreor pre_n rst_buf we_ready VDD VSS sg13g2_or2_1
 xrstand rst_core_n rst_buf we_ready VDD VSS sg13g2_and2_1
 
 * estimated wire loads
