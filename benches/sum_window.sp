@@ -7,7 +7,7 @@ vss vss 0 0
 * bias, core and conveyor as in the channel; SUM is held by vhold
 xbias vdd vss vsum vth vdump idacp idacn iconvp iconva iinta stico_bias
 xcore vdd vss sum vsum vint vint rst_n iinta d d_b vdump idacp idacn stico_core
-xconv vdd vss vset we sum iconvp iconva pass_gate pass_gate stico_conveyor
+xconv vdd vss vset we sum iconvp iconva pass_gate pass_gate vdd vss we_ready stico_conveyor
 vhold sum 0 0.4
 vrst rst_n 0 {vdd}
 

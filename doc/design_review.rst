@@ -321,8 +321,9 @@ Review of the landed channel
      - Power-up was undefined: no bench ramps the supply and then releases
        reset, while the bias needs 21 to 32 us to settle.
      - moderate
-     - See finding 28.
-     - See finding 28.
+     - RST_N low for at least 100 us after VDD reaches 1.08 V, in the
+       datasheet, and the precharge and WE-ready latch of finding 28.
+     - ``powerup`` at every corner (row ``powerup_ranges``).
    * - 25
      - Mismatch ran only at tt, while the range margin is smallest at
        slow, where the worst of six samples kept 17.6 nA against an offset
@@ -343,9 +344,12 @@ Review of the landed channel
      - Power-up ignored the cell's charge: from a pad at 0 V only I_B
        charges the 100 pF cell, which takes about 250 us at slow.
      - serious
-     - A precharge in reset and a WE-ready signal that holds the loop in
-       reset, with a ``powerup`` bench from a DC point at VDD = 0.
-     - POWERUP_COVER
+     - A PMOS switch in the conveyor connects VSET to WE while RST_N is low
+       and WE is not ready. A latch in the conveyor sets READY once the
+       OTA output leaves its rail, and the core and the comparator stay in
+       reset until RST_N and READY are both high.
+     - ``powerup`` at every corner, from a DC point at VDD = 0 with the pad
+       discharged (row ``powerup_ranges``).
    * - 29
      - An overload step inside the channel bench would fail the model row
        and spoil the gain, WE-shift and SUM rows, and in positive overload

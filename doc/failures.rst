@@ -309,6 +309,26 @@ Switch drivers far from the switches
    shield beside cn was tried and raised it to 1.3 fC, because it loads
    that node.
 
+Power-up
+--------
+
+Precharge held until the release moved WE by 2.5 mV
+   The first precharge switch stayed closed until RST_N rose. At the fast
+   corner it then carried the OTA's offset current (about 210 nA) between
+   VSET and WE, and handed that current to the loop at the release, which
+   moved WE by 2.5 mV. The switch now opens as soon as READY is set, that
+   is once the OTA output leaves its rail.
+
+Precharge driven from READY alone never ended
+   With the switch driven only from READY, a positive OTA offset larger
+   than I_B times the switch's on-resistance (about 1.5 mV) keeps the OTA
+   output on its rail, so READY never rises and the channel never leaves
+   reset. The WE offset sigma is 2.42 mV, so that would be common. The
+   switch is driven from RST_N OR READY, so the release ends the precharge
+   in any case. A run at tt with 3 mV forced at the OTA input released the
+   internal reset 291 ns after RST_N, and WE settled 2.85 mV above VSET
+   within the ranges.
+
 Leaf layouts
 ------------
 

@@ -1,9 +1,8 @@
 # Stico conveyor layout
 
-import os
 import sys
 
-from drawing import Sheet, Transistor, pya
+from drawing import Sheet, Transistor, pya, write
 
 
 # set the conveyor floorplan (um)
@@ -524,10 +523,7 @@ def main(path):
     draw_p_resistors(sheet)
     draw_precharge(sheet)
     draw_ready(sheet)
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    layout.write(path)
-    size = sheet.cell.dbbox()
-    print(f"wrote {path}: {sheet.cell.name} {size.width():.2f} x {size.height():.2f} um")
+    write(layout, sheet.cell, path)
 
 
 if __name__ == "__main__":

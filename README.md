@@ -18,7 +18,8 @@ integrator swings only about two packets and never needs a range switch.
  CLK --> comparator: StrongARM on CLK rising, SR latch, tau_D, flip-flop  <------+
                       |
                       +--> D, D_B (DAC) and BIT
- RST_N low: C_INT shorted, both DAC halves to VDUMP, flip-flop cleared
+ RST_N low: C_INT shorted, both DAC halves to VDUMP, flip-flop cleared,
+            WE precharged from VSET until the conveyor's OTA leaves its rail (READY)
 ```
 
 ## Ports
@@ -27,7 +28,7 @@ integrator swings only about two packets and never needs a range switch.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
 | WE | analog in | working electrode, cell current positive into the pin |
-| VSET | analog in | WE potential, 0.75 to 0.85 V, drives gates only |
+| VSET | analog in | WE potential, 0.75 to 0.85 V; drives gates, and charges the cell through the precharge switch in reset |
 | CLK | in | 384 kHz |
 | RST_N | in | asserted low |
 | BIT | out | modulator bit, 1 when the DAC sinks Iref from SUM; it changes tau_D after the CLK rising edge |
@@ -36,6 +37,20 @@ The mean input current over N cycles is Iref times the difference of ones
 and zeros divided by N, plus the change of charge on C_INT over the same
 cycles. CODE[15:0] and VALID come from the sinc2 decimator described
 below.
+
+## Power-up and reset
+
+While RST_N is low, C_INT is shorted, both DAC halves flow into VDUMP, the
+decimator is cleared, and a PMOS switch in the conveyor (MPRE) connects
+VSET to WE, so the cell is charged from VSET rather than by I_B alone,
+which would take about 250 us from a discharged pad at slow. A latch in the
+conveyor sets READY once the OTA output leaves its rail, which happens when
+WE has reached VSET. READY opens the switch, and the core and the
+comparator leave reset only when RST_N and READY are both high
+(`rst_core_n`, a kit AND gate in the channel netlist). The `powerup` bench
+starts from a DC point at VDD = 0, ramps VDD in 10 us with RST_N low,
+brings VSET up, releases RST_N at 100 us and runs 32 cycles more. Hold
+RST_N low for at least 100 us after VDD reaches 1.08 V, with VSET valid.
 
 ## Blocks
 
@@ -47,7 +62,7 @@ loads on the nets between the leaves (WE, SUM, VINT, CLK and D).
 | cell | contents |
 |---|---|
 | stico_bias | weak-inversion beta multiplier on rsil with start-up, 80 nA output units on rhigh degeneration under self-cascodes, VSUM, VTH = VDD/2, VDUMP follower |
-| stico_conveyor | wide-swing folded-cascode OTA with NMOS inputs, PMOS pass device in its own well, I_B of 400 nA, and I_B' fed by a 1:1 replica of I_B; OTA_OUT and GATE are separate pins, joined in the channel |
+| stico_conveyor | wide-swing folded-cascode OTA with NMOS inputs, PMOS pass device in its own well, I_B of 400 nA, and I_B' fed by a 1:1 replica of I_B; OTA_OUT and GATE are separate pins, joined in the channel; the precharge switch from VSET to WE and the READY latch |
 | stico_core | the integrator and the DAC below, drawn as one layout cell; INT_OUT and VINT are separate pins, joined in the channel |
 | stico_integrator (in stico_core) | PMOS-input folded cascode with a 1.28 uA tail, C_INT of four 1 pF cap_cmim units, reset switch |
 | stico_dac (in stico_core) | PMOS source and NMOS sink of Iref, each four self-cascoded units over rhigh beside an identical reference unit, steered by kit gates |
