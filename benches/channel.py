@@ -65,6 +65,11 @@ cbit bit 0 50f
 * timestep breakpoints through the clocked events of every cycle
 {breakpoints}
 
+* Start the operating point's search with READY low, as the latch is
+* cleared in reset. Without a start the bistable latch left the slow
+* corner's operating point unsolved at 0 and +20 nA.
+.nodeset v(xch.we_ready)=0
+
 * solver settings, written by the bench
 .option {options}
 

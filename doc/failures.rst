@@ -329,6 +329,19 @@ Precharge driven from READY alone never ended
    internal reset 291 ns after RST_N, and WE settled 2.85 mV above VSET
    within the ranges.
 
+Channel operating point unsolved at slow with the READY latch
+   In the clean-clone CI run of revision e693e96 the slow channel's steps
+   at 0 and +20 nA, and the slow VSET 0.75 V step at 0 nA, stopped before
+   their first timepoint: gmin and source stepping failed, and the
+   transient op reported a too-small timestep at VSET. The READY latch is
+   bistable, and with the precharge switch between VSET and WE the search
+   found no way into either state. The other steps, with larger inputs,
+   solved. The step decks now start the search with READY low
+   (``.nodeset``), as the latch is cleared in reset, and the operating
+   point of each failing deck then solved. That is a starting guess for
+   the DC solution, not an initial condition, so the run still starts
+   from the circuit's own operating point.
+
 Leaf layouts
 ------------
 

@@ -70,74 +70,73 @@ loads on the nets between the leaves (WE, SUM, VINT, CLK and D).
 
 ## Results
 
-The integrator and the DAC are simulated from their extracted layout
-(capacitance only), and the bias, conveyor and comparator from their
-schematics. The SNDR rows come from the loop model, with its parameters
-from the block benches at that corner. The figures come from these runs:
+Every analog leaf is simulated from its extracted layout (capacitance
+only), and the channel netlist above them carries estimated wire loads.
+The SNDR rows come from the loop model, with its parameters from the block
+benches at that corner. The figures come from these runs:
 
 | run | what |
 |---|---|
-| A | `.ci/run` on a clean clone of revision 0b7a0ad with an empty HOME. `signoff/stico_core.toml` gave SIGNOFF PASS and `signoff/stico.toml` SIGNOFF FAIL: at that revision the channel steps used leaner breakpoints at reltol=1e-4, and the slow -200 nA and fast +250 nA steps stopped (see `doc/failures.rst`), and each mismatch sample stopped in the comparator deck that it ran for the model. All other rows were met, and all four planted faults were caught |
-| B | `.ci/run` on a clean clone of revision 861ab7d, whose channel decks and solver settings the current revision uses again. Only its fast channel, block benches and first mismatch sample were read |
-| C | `benches/channel.py --steps 0,137,-61 --cycles 64 --settle 16` at slow and at tt on the settings of run B, inputs that the bench does not use |
-| G | `signoff sim signoff/stico.toml sndr` at tt and fast on revision c896b59 |
-| H | `benches/channel.py --steps 0,137,-61 --cycles 64 --settle 16` at tt on revision 616801e, with the model, on inputs that the bench does not use |
-| I | `.ci/run` on a clean clone of revision 616801e, with 256-cycle channel steps at every corner. It was last read unfinished after 76 minutes, when its fast channel had run all seven steps. The landing CI of revision 9fea4dc, the same code with docs after it, did not finish within 120 minutes |
-| J | `.ci/run` on a clean clone of revision 3419df7 with an empty HOME, with CI's 48-cycle channel steps. Both configurations gave SIGNOFF PASS, every row was met and all five planted faults were caught, in 2797 s on eight cores |
+| K | `.ci/run` on a clean clone of revision e693e96 with an empty HOME, 6212 s on eight cores. The four leaf configurations gave SIGNOFF PASS; `signoff/stico.toml` gave SIGNOFF FAIL (see below) |
+| L | `benches/channel.py --steps 0,113,-187 --cycles 32 --settle 8` with the model, at tt and slow on revision 3745a6c, inputs that the benches do not use |
+| N | `signoff sim` of `channel` at slow and fast, and of `channel_fast_low_vdd` at fast with VDD at 1.08 V, on revisions 3745a6c and 2ab69cb |
 
-| row | limit | tt | slow | fast | bench, run |
+| row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| DC gain and linearity error, offset removed | <= 1.5% FS | 0.191% (J); 0.189% (A, 256 cycles) | 0.211% (J); 0.137% (C) | 0.105% (J); 0.136% (I, 256 cycles) | channel |
-| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.017 mV (J) | 0.024 mV (J) | 0.016 mV (J) | channel |
-| the same at VSET 0.75 V and 0.85 V | <= 1 mV | | 0.029, 0.021 mV (J) | | channel_vset_low/high |
-| model against transistors, mean current | <= 0.5% FS | 0.097% (J); 0.087% (A, 256 cycles); 0.093% (H) | 0.139% (J) | 0.156% (J); 0.160% (I, 256 cycles) | channel |
-| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 70.4 deg | 68.4 deg | 69.7 deg | conveyor_stb, A |
-| conveyor OTA pole over loop crossover | >= 8 | 10.8 | 9.8 | 10.6 | conveyor_stb, A |
-| integrator phase margin, operation and reset | >= 55 deg | 73.2 deg | 74.2 deg | 72.2 deg | integrator_stb, A |
-| bias start-up from a 10 us ramp | <= 100 us | 22.6 us | 21.0 us | 27.3 us | startup, A |
-| input-referred noise, 1 Hz to 1.5 kHz (.noise estimate) | <= 50 pA | 36.3 pA | 29.7 pA | 45.6 pA | noise, A |
-| the same, sink half of the DAC alone on SUM | | 54.1 pA | 48.0 pA | 60.6 pA | noise, A |
-| power: analog + decimator (scaled) | <= 35 uW | 11.18 + 2.17 = 13.35 uW | | | power, A |
-| peak SNDR in 1.5 kHz, model | >= 62 dB (slow) | 65.5 dB (G) | 64.9 dB at -0.5 dBFS (A) | 65.5 dB (G) | sndr |
-| dynamic range, model (stretch) | >= 66 dB (slow) | 59.2 dB (G) | 57.4 dB, missed (A) | 57.0 dB (G) | sndr |
-| Iref measured on the DAC (plan: 270 to 400 nA) | | 323.3 nA (J) | 278.3 nA (J) | 384.6 nA (J) | channel |
-| zero-input offset | | 0.35 nA (J) | 0.24 nA (J) | 0.40 nA (J) | channel |
-| Iref less 250 nA and offset | >= 0 | 72.8 nA (J) | 27.6 nA (J) | 134.3 nA (J) | channel |
-| SUM less VSUM over the steps | -100 to +200 mV | -54 to +52 mV (J) | -48 to +46 mV (J) | -62 to +59 mV (J) | channel |
-| tau_D from the bit edges (plan: 20 to 130 ns) | | 53.9 ns (J) | 86.6 ns (J) | 31.2 ns (J) | channel |
-| decimator words against the model, unknown outputs after reset | 0, 0 | 0, 0 (A) | | | decimator |
-| decimator setup slack (slow), hold slack (fast), routing violations | >= 0, >= 0, 0 | 98.7 ns, 0.092 ns, 0 (A) | | | flow |
-| core area, DRC and LVS | | 54 870 um2, clean (A) | | | stico_core.toml |
+| DC gain and linearity error, offset removed | <= 1.5% FS | 0.150% (K) | 0.182% (N) | 0.127% (K) | channel |
+| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.018 mV (K) | 0.025 mV (N) | 0.016 mV (N) | channel |
+| model against transistors, mean current | <= 0.5% FS | 0.176% (K); 0.176% on L's inputs | 0.233% (N); 0.233% on L's inputs | 0.269% (N) | channel |
+| model ones density, VINT swing, SUM ends, delay | 0.0625, 60 mV, 15 mV, 10 ns | 0.000, 10.2 mV, 7.2 mV, 0.21 ns (K) | 0.031, 35.1 mV, 12.7 mV, 0.54 ns (N) | 0.031, 35.8 mV, 7.4 mV, 0.18 ns (N) | channel |
+| ff, 85 C, 1.08 V: gain error and model | <= 1.5%, <= 0.5% FS | | | 0.172%, 0.171% (K) | channel_fast_low_vdd |
+| range margin over 6 mismatch samples | >= 0 | 60.9 nA (K) | 16.4 nA, 2.86 offset sigma (K) | | mismatch, mismatch_margin |
+| peak SNDR in 1.5 kHz, model | >= 62 dB (slow) | | 63.2 dB (K) | | sndr |
+| dynamic range, model (stretch) | >= 66 dB (slow) | | 61.3 dB, missed (K) | | sndr |
+| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 68.0 deg (K) | 64.4 deg (K) | 70.2 deg (K) | conveyor_stb |
+| conveyor OTA pole over loop crossover | >= 8 | 10.8 (K) | 9.6 (K) | 11.0 (K) | conveyor_stb |
+| integrator phase margin, operation and reset | >= 55 deg | 80.8 deg (K) | 80.5 deg (K) | 81.0 deg (K) | integrator_stb |
+| bias start-up from a 10 us ramp | <= 100 us | 21.7 us (K) | 17.7 us (K) | 29.9 us (K) | startup |
+| input-referred noise, 1 Hz to 1.5 kHz (.noise estimate) | <= 50 pA | 40.2 pA (K) | 34.6 pA (K) | 48.5 pA (K) | noise |
+| the same, sink half of the DAC alone on SUM | | 59.7 pA (K) | 54.2 pA (K) | 65.7 pA (K) | noise |
+| power: analog + decimator (scaled) | <= 35 uW | 11.21 + 2.17 = 13.38 uW (K) | | | power |
+| Iref measured on the DAC (plan: 270 to 400 nA) | | 323.3 nA (K) | 278.3 nA (N) | 384.6 nA (N) | channel |
+| zero-input offset | | 0.27 nA (K) | 0.18 nA (N) | 0.35 nA (N) | channel |
+| Iref less 250 nA and offset | >= 0 | 72.9 nA (K) | 27.7 nA (N) | 134.2 nA (N) | channel |
+| SUM less VSUM over the steps | -100 to +200 mV | -54 to +59 mV (K) | -48 to +53 mV (N) | -61 to +66 mV (N) | channel |
+| tau_D from the bit edges (plan: 20 to 130 ns) | | 55.5 ns (K) | 89.2 ns (N) | 32.2 ns (N) | channel |
+| overload: recovery within 0.1% FS after 1.3 FS | <= 16 cycles | 9 cycles (K) | | | overload |
 
-Over the six mismatch samples of run J the gain error was 0.09 to 0.19%
-FS, the offset sigma 6.97 nA, the WE offset sigma 2.42 mV and the range
-margin 62.5 to 74.6 nA. Run J also gave the same worst figures as run A
-for the phase margins, the OTA pole ratio, start-up, noise, power, peak
-SNDR, dynamic range, the decimator and the flow. In run A the channel at VSET
-0.85 V and slow read +248.64 and -251.25 nA for +-250 nA, 0.49% FS from
-the model, which has no conveyor error. The model comparison runs only in
-the `channel` bench, at VSET 0.80 V.
+In run K, `signoff/stico.toml` failed because the slow channel's 0 and
++20 nA steps, the slow VSET 0.75 V step at 0 nA and the slow VSET 0.85 V
+step at -250 nA found no operating point once the READY latch was in the
+channel (`doc/failures.rst`). The step decks now start that search with
+READY low. The three decks that failed at 0 and +20 nA were rerun in full
+from run K's folders with that start and ended normally. A whole CI run
+of the revision with that change has not been made yet. Every other row
+of run K was met, its two overload model rows stand in `signoff/pending`,
+and all four planted faults of the channel were caught.
 
-The noise stretch of 30 pA is met only at the slow corner, and the
-dynamic-range stretch is missed at every corner. The ideal first-order
-loop itself gives 57.1 dB by the same measurement, because its idle
-patterns set the floor at low amplitude. The noise bench's
-post-processing (`post.log` of each run) gives each device's and each
-block's share. The thermal noise of the degeneration resistors dominates,
-and the drop they may take is bounded by the SUM window and the supply.
+Each command bench prints the CPU time of its ngspice runs. In run K:
+channel 5,673 CPU-s at tt and 5,265 at fast, channel_fast_low_vdd 2,565,
+each mismatch sample about 1,800 (six at tt), each mismatch_margin sample
+about 640 (six at slow), overload 2,340, power 954 and sndr 834. A powerup
+run takes about 470 CPU-s a corner (schematic conveyor) and
+`integrator_op` 420 to 650 s. Run K took 6212 s in all, far above the
+30-minute aim and inside the 120-minute limit.
 
-A 256-cycle channel step took 1030 to 1130 s on one thread with eight
-runs on eight cores in run A (leaner breakpoints), and 2470 to 2700 s in
-runs B and I, on the settings that the channel uses now, against an aim
-of 3 minutes. About 88% of the time goes to device evaluation. With
-256-cycle steps at every corner, the landing CI of the same code had not
-finished within CI's two hours, so CI's channel steps are now 48 cycles
-after 16 of settling, and the mismatch and VSET steps 32 cycles after 8. The mean-current estimate
-counts the integrator's start-to-end charge, so the shorter window costs
-no accuracy. In run J the longest channel step took 510 to 524 s at the
-three corners, a mismatch step at most 364 s, and the whole CI run 2797 s,
-against an aim of 30 minutes. `make channel-long CORNER=slow` runs the
-256-cycle steps at one corner.
+The noise rose with the extracted leaves (36.3, 29.7 and 45.6 pA at tt,
+slow and fast with only the core extracted), so the 30 pA stretch is now
+missed at every corner, and the fast corner keeps 1.5 pA of margin. The
+noise bench's post-processing (`post.log` of each run) gives each
+device's and each block's share.
+
+With every leaf extracted a channel step costs about 15 CPU-seconds a
+cycle, against about 9 with only the core extracted, because Magic's
+extraction gives each finger its own device. CI's channel steps are
+therefore 32 cycles after 8 of settling, and the mismatch and VSET steps
+24 after 8. The mean-current estimate counts the integrator's
+start-to-end charge, so the shorter window costs no accuracy. `make
+channel-long CORNER=slow` runs the 256-cycle steps at one corner; they
+have not been run on this revision (see `signoff/pending`).
 
 ## The channel at +200 nA
 

@@ -10,15 +10,18 @@ sinc2 decimator by 128 turns the bitstream into the code.
 
 ![Core layout](stico_core_layout.png)
 
+The bias, conveyor and comparator layouts are in `stico_bias_layout.png`,
+`stico_conveyor_layout.png` and `stico_comparator_layout.png`.
+
 ## Ports
 
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
 | WE | analog in | working electrode; cell current positive into the pin |
-| VSET | analog in | WE potential, 0.75 to 0.85 V; drives gates only |
+| VSET | analog in | WE potential, 0.75 to 0.85 V; drives gates, and charges the cell through the precharge switch in reset |
 | CLK | in | 384 kHz |
-| RST_N | in | asserted low: integrator reset, DAC to VDUMP, decimator cleared |
+| RST_N | in | asserted low: integrator reset, DAC to VDUMP, decimator cleared, WE precharged from VSET |
 | BIT | out | modulator bit, 1 when the DAC sinks; changes tau_D after the CLK rising edge |
 | CODE[15:0] | out | two's complement, +-16384 at +-Iref |
 | VALID | out | one-cycle strobe at 3 kHz, low after reset until the first full sinc2 word, two frames later |
@@ -41,64 +44,75 @@ level.
 
 ## Using the channel
 
-Hold RST_N low for at least four clock cycles after power-up. The bias
-starts within about 30 us of the supply ramp. While RST_N is low the
-integrator capacitor is shorted, both DAC halves flow into VDUMP, and the
-decimator is cleared, so WE settles at VSET. After RST_N rises, the first
-VALID strobe comes two frames (256 cycles) later, and every word after it
-is a full sinc2 word. The mean input over a frame is CODE / 16384 times
-Iref.
+Hold RST_N low for at least 100 us after VDD reaches 1.08 V, with VSET
+valid by then. The bias starts within about 35 us of the supply ramp.
+While RST_N is low the integrator capacitor is shorted, both DAC halves
+flow into VDUMP, the decimator is cleared, and a switch in the conveyor
+charges the cell from VSET until the conveyor's amplifier leaves its rail,
+which sets its READY latch. The loop leaves reset only when RST_N is high
+and READY is set, so an early release cannot start the loop with WE away
+from VSET. From a discharged pad WE was ready 20 to 39 us after the
+supply ramp began in the `powerup` bench (schematic cells, extracted
+conveyor at slow), so 100 us leaves a margin of more than two. VSET
+supplies the cell's charge in reset, up to about 85 pC with peaks of about
+35 uA, so it sags by up to 0.1 V through a 10 kOhm source and recovers
+before the release.
+
+After RST_N rises, the first VALID strobe comes two frames (256 cycles)
+later, and every word after it is a full sinc2 word. The mean input over a
+frame is CODE / 16384 times Iref.
 
 Keep test tones below 600 Hz, because sinc2 droops by 7.8 dB at 1.5 kHz.
 
+An input beyond full scale saturates the bitstream, the integrator runs
+to its rail, and SUM rises toward WE. After 24 cycles at 1.3 times full
+scale the channel needed 9 cycles to come back within 0.1% FS at tt
+(`overload`, extracted), so the code of the frame that holds the overload
+and of the next one are disturbed.
+
 ## Results
 
-The table gives each row of the specification with its limit and its
-figures at the three corners of the CI run, each named by its source:
-*extracted* for the channel with the drawn core (integrator, C_INT and DAC)
-extracted from its layout, capacitance only, and the bias, conveyor and
-comparator from their schematics; *model* for the loop model with its
-parameters from block simulations at that corner; *logic* for the
-decimator in Icarus; *flow* for the OpenROAD flow. The corners are tt
-(1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast
-(ff, 1.32 V, 85 C, best-case passives).
-
-The runs are those of the README's results: A is the CI run of revision
-0b7a0ad, B the CI run of revision 861ab7d, C a channel run on inputs and
-step counts that the CI bench does not use, G the `sndr` bench at tt and
-fast, H the channel with the model at tt on inputs that the bench does not
-use, I the fast channel of the CI run of revision 616801e over 256 cycles
-a step, and J the CI run of revision 3419df7, whose channel steps are 48
-cycles. Typical is tt;
-minimum and maximum are taken over tt, slow and fast.
+The table gives each row of the specification and the main rows of the
+project's own with their limits and their figures at the three corners,
+each named by its source: *extracted* for the channel with every analog
+leaf (bias, conveyor, core, comparator) extracted from its layout,
+capacitance only; *model* for the loop model with its parameters from
+block simulations at that corner; *logic* for the decimator in Icarus;
+*flow* for the OpenROAD flow. The corners are tt (1.2 V, 27 C), slow (ss,
+1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case
+passives). The runs are those of the README's results: K is the clean-clone
+CI run of revision e693e96, L the channel with the model on inputs 0, +113
+and -187 nA that the benches do not use, and N single-bench runs of the
+channel at slow and fast. Typical is tt; minimum and maximum are taken over
+tt, slow and fast.
 
 | parameter | limit | min | typ | max | source, run |
 |---|---|---|---|---|---|
-| DC gain and linearity error, offset removed | <= 1.5% FS | 0.105% | 0.191% | 0.211% | extracted; J |
-| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.016 mV | 0.017 mV | 0.029 mV | extracted; J, with VSET 0.75 and 0.85 V at slow |
-| model against transistors, mean current | <= 0.5% FS | | 0.097% | 0.156% | model and extracted; J; 0.093% on inputs 0, +137 and -61 nA (H) |
-| full scale (Iref) | 270 to 400 nA | 278.3 nA | 323.3 nA | 384.6 nA | extracted; J |
-| zero-input offset | | 0.24 nA | 0.35 nA | 0.40 nA | extracted; J |
-| offset, mismatch sigma (6 samples) | | | 6.97 nA | | extracted; J |
-| range margin (Iref less 250 nA and offset) | >= 0 | 27.6 nA | 72.8 nA | 134.3 nA | extracted; J; 62.5 nA worst of 6 mismatch samples at tt |
-| input-referred noise, 1 Hz to 1.5 kHz | <= 50 pA rms | 29.7 pA | 36.3 pA | 45.6 pA | .noise estimate, extracted; A |
-| peak SNDR, 99.6 Hz tone | >= 62 dB at slow | 64.9 dB | 65.5 dB | 65.5 dB | model; A (slow), G |
-| dynamic range (stretch 66 dB) | | 57.0 dB | 59.2 dB | 59.2 dB | model; A (slow 57.4 dB), G |
-| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 68.4 deg | 70.4 deg | 69.7 deg | extracted; A |
-| integrator phase margin | >= 55 deg | 72.2 deg | 73.2 deg | 74.2 deg | extracted; A |
-| bias start-up, 10 us supply ramp | <= 100 us | 21.0 us | 22.6 us | 27.3 us | extracted; A |
-| tau_D | 20 to 130 ns | 31.2 ns | 53.9 ns | 86.6 ns | extracted; J |
-| power, analog + decimator | <= 35 uW | | 13.35 uW | | extracted and kit cells; A (decimator 2.17 uW, scaled from 10 MHz) |
-| decimator words against the model | 0 errors | | 0 | | logic; A |
-| unknown outputs after reset | 0 | | 0 | | logic; A |
-| decimator setup slack (slow), hold slack (fast) | >= 0 | | 98.7 ns, 0.092 ns | | flow; A |
-| decimator routing violations | 0 | | 0 | | flow; A |
-| core area | | | 54 870 um2 | | layout; A |
+| DC gain and linearity error, offset removed | <= 1.5% FS | 0.127% | 0.150% | 0.182% | extracted; K (tt), N |
+| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.016 mV | 0.018 mV | 0.025 mV | extracted; K (tt), N |
+| model against transistors, mean current | <= 0.5% FS | 0.176% | 0.176% | 0.269% | model and extracted; K (tt), N; 0.176% and 0.233% on L's inputs at tt and slow |
+| full scale (Iref) | 270 to 400 nA | 278.3 nA | 323.3 nA | 384.6 nA | extracted; K (tt), N |
+| zero-input offset | | 0.18 nA | 0.27 nA | 0.35 nA | extracted; K (tt), N |
+| range margin (Iref less 250 nA and offset) | >= 0 | 27.7 nA | 72.9 nA | 134.2 nA | extracted; K (tt), N |
+| input-referred noise, 1 Hz to 1.5 kHz | <= 50 pA rms | 34.6 pA | 40.2 pA | 48.5 pA | .noise estimate, extracted; K |
+| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 64.4 deg | 68.0 deg | 70.2 deg | extracted; K |
+| integrator phase margin | >= 55 deg | 80.5 deg | 80.8 deg | 81.0 deg | extracted; K |
+| bias start-up, 10 us supply ramp | <= 100 us | 17.7 us | 21.7 us | 29.9 us | extracted; K |
+| tau_D | 20 to 130 ns | 32.2 ns | 55.5 ns | 89.2 ns | extracted; K (tt), N |
+| power, analog + decimator | <= 35 uW | | 13.38 uW | | extracted and kit cells; K (decimator 2.17 uW, scaled from 10 MHz) |
+| overload recovery after 1.3 FS, to 0.1% FS | <= 16 cycles | | 9 cycles | | extracted; K |
+| range margin over 6 mismatch samples at slow | >= 0 | 16.4 nA | | | extracted; K (2.86 times the offset sigma of 5.75 nA at slow) |
+| mismatch at tt, 6 samples: gain error, offset sigma | <= 1.5% FS | 0.072% | | 0.246% | extracted; K (offset sigma 6.09 nA) |
+| peak SNDR in 1.5 kHz | >= 62 dB at slow | | 63.2 dB | | model; K (slow) |
+| dynamic range (stretch 66 dB) | | | 61.3 dB | | model; K (slow) |
+| WE ready after the supply ramp starts, from a discharged pad | | 20.2 us | 28.6 us | 38.5 us | powerup; extracted conveyor at slow (N), schematic conveyor at tt and fast |
 
-The conveyor's phase margin row lists the worst of its three currents, so
-its minimum (slow) and maximum columns are the worst at each corner. The
-noise figure is an estimate from `.noise`, because devices are silent in
-a transient run.
+The worst range margin at slow is 2.86 times the offset sigma there, short
+of the 3 that the design aims at, and is listed in `signoff/pending`.
+
+The conveyor's phase margin row lists the worst of its three currents.
+The noise figure is an estimate from `.noise`, because devices are silent
+in a transient run.
 
 ## Curves
 
