@@ -122,6 +122,17 @@ def breakpoint_sources(half, period, reset_end):
     return "\n".join(lines)
 
 
+def write_step_deck(path, env, vdd, name, input_text, stop, vset=0.80, max_step="20n"):
+    """Write a channel deck that releases reset after RESET_CYCLES and saves its waveforms beside the deck."""
+    reset_end = (RESET_CYCLES + 0.25) * PERIOD
+    path.write_text(STEP_DECK.format(
+        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd, name=name, vset=vset,
+        input=input_text, half=PERIOD / 2, high=PERIOD / 2 - 5e-9, period=PERIOD, reset_end=reset_end,
+        reset_rise=reset_end + 5e-9, stop=stop, max_step=max_step, data=path.with_suffix(".txt").name,
+        options=SOLVER_OPTIONS, breakpoints=breakpoint_sources(PERIOD / 2, PERIOD, reset_end)))
+    return path
+
+
 def parse():
     parser = argparse.ArgumentParser(description="Stico channel steps")
     parser.add_argument("--steps", default="0,20,-20,200,-200,250,-250", help="inputs in nA")
@@ -173,16 +184,11 @@ def main():
     stop = reset_end + (args.settle + args.cycles + 2) * PERIOD
 
     # write the decks
-    common = {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"], "root": ROOT, "vdd": vdd}
     decks = []
     for value in steps:
         name = f"{value:+.0f}na".replace("+0na", "0na")
-        deck = folder / f"step_{name}.sp"
-        deck.write_text(STEP_DECK.format(
-            **common, name=name, vset=args.vset, input=f"{value}n", half=PERIOD / 2, high=PERIOD / 2 - 5e-9,
-            period=PERIOD, reset_end=reset_end, reset_rise=reset_end + 5e-9, stop=stop,
-            max_step=args.max_step, data=deck.with_suffix(".txt").name, options=SOLVER_OPTIONS,
-            breakpoints=breakpoint_sources(PERIOD / 2, PERIOD, reset_end)))
+        deck = write_step_deck(folder / f"step_{name}.sp", env, vdd, name, f"{value}n", stop, args.vset,
+                               args.max_step)
         decks.append((value, deck))
 
     # run the block decks of the model, or the DAC deck alone, beside the steps, one thread each

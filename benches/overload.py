@@ -34,15 +34,8 @@ def parse():
 
 def step_deck(env, folder, vdd, name, current, switch, stop):
     """A channel deck whose input drops from current to 0 at switch."""
-    reset_end = (channel.RESET_CYCLES + 0.25) * PERIOD
-    deck = folder / f"overload_{name}.sp"
-    deck.write_text(channel.STEP_DECK.format(
-        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd, name=name, vset=0.80,
-        input=f"0 pwl(0 {current:.6e} {switch:.6e} {current:.6e} {switch + 5e-9:.6e} 0)",
-        half=PERIOD / 2, high=PERIOD / 2 - 5e-9, period=PERIOD, reset_end=reset_end, reset_rise=reset_end + 5e-9,
-        stop=stop, max_step="20n", data=deck.with_suffix(".txt").name, options=channel.SOLVER_OPTIONS,
-        breakpoints=channel.breakpoint_sources(PERIOD / 2, PERIOD, reset_end)))
-    return deck
+    return channel.write_step_deck(folder / f"overload_{name}.sp", env, vdd, name,
+                                   f"0 pwl(0 {current:.6e} {switch:.6e} {current:.6e} {switch + 5e-9:.6e} 0)", stop)
 
 
 def recovery(vint_at_decision, start, band, widen):

@@ -21,13 +21,8 @@ DECIMATOR_NETLIST = ROOT / "build" / "decimator" / "stico_sinc2.spice"
 def analog_deck(env, folder, vdd):
     """A channel step at zero input, where the DAC switches every cycle."""
     reset_end = (channel.RESET_CYCLES + 0.25) * channel.PERIOD
-    deck = folder / "analog.sp"
-    deck.write_text(channel.STEP_DECK.format(
-        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd, name="0na",
-        vset=0.80, input="0n", half=channel.PERIOD / 2, high=channel.PERIOD / 2 - 5e-9, period=channel.PERIOD,
-        reset_end=reset_end, reset_rise=reset_end + 5e-9, stop=reset_end + (CYCLES + 1) * channel.PERIOD,
-        max_step="20n", data="analog.txt", options=channel.SOLVER_OPTIONS,
-        breakpoints=channel.breakpoint_sources(channel.PERIOD / 2, channel.PERIOD, reset_end)))
+    deck = channel.write_step_deck(folder / "analog.sp", env, vdd, "0na", "0n",
+                                   reset_end + (CYCLES + 1) * channel.PERIOD)
     return deck, reset_end
 
 
