@@ -179,9 +179,10 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr"):
     tau_d = runner.figure(logs["comparator_tran"], "tau_d_ns") * 1e-9
     tresolve = runner.figure(logs["comparator_tran"], "tresolve_ns") * 1e-9
 
-    # read the integrator's range to its 20 dB edges, and its gain
-    vint_high = runner.figure(logs["integrator_op"], "vint_hi20_v")
-    vint_low = runner.figure(logs["integrator_op"], "vint_lo20_v")
+    # read the integrator's output swing, where VINT stops with SUM driven
+    # 0.3 V past VSUM, and its gain
+    vint_high = runner.figure(logs["integrator_op"], "vint_max_v")
+    vint_low = runner.figure(logs["integrator_op"], "vint_min_v")
     gain_db = runner.figure(logs["integrator_op"], "gain_db_min")
 
     # SUM's lift per ampere, from the integrator's excursions under its 320 nA steps

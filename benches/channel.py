@@ -18,7 +18,11 @@ import runner  # noqa: E402
 from model import meas, stico  # noqa: E402
 
 PERIOD = meas.PERIOD_S
-RESET_CYCLES = 4
+# Clock cycles with RST_N low in the transient. The operating point is
+# already the reset state, with RST_N low and WE precharged to VSET
+# (STEP_DECK), so one cycle with the clock running is enough before the
+# release.
+RESET_CYCLES = 1
 SWING_INPUT = 100e-9
 
 
@@ -65,16 +69,22 @@ cbit bit 0 50f
 * timestep breakpoints through the clocked events of every cycle
 {breakpoints}
 
-* Start the operating point's search with READY low, as the latch is
-* cleared in reset. Without a start the bistable latch left the slow
-* corner's operating point unsolved at 0 and +20 nA.
-.nodeset v(xch.we_ready)=0
+* Start the operating point's search in the reset state: READY low, as
+* the latch is cleared in reset, and WE at VSET, where the precharge
+* switch holds it.
+.nodeset v(xch.we_ready)=0 v(we)={vset} v(vset)={vset}
 
 * solver settings, written by the bench
 .option {options}
 
 .save v(clk) v(rst_n) v(we) v(bit) v(xch.vint) v(xch.vth) v(xch.sum) v(xch.vsum) v(xch.d) i(vdd)
 .control
+* Where Newton, gmin and source stepping find no operating point, as at
+* some slow-corner inputs, it is found as the chip starts: every node at
+* 0 V, the supplies, VSET, the cell and its current ramped up in 10 us,
+* then 100 us with RST_N low, the reset time of the datasheet. 20 ns
+* steps stopped that ramp at the fast corner and 10 ns steps did not.
+optran 1 1 1 10n 110u 10u
 tran 10n {stop} 0 {max_step}
 set wr_singlescale
 set wr_vecnames

@@ -55,6 +55,16 @@ vsumdrv sumo 0 {vsum}
 vinto vinto 0 {vth}
 xcurrent vddo 0 sumo vsumo vinto vinto vddo iinto 0 0 vdump_idle vddo 0 stico_core
 
+* Swing copy: SUM driven 0.3 V either side of VSUM with VINT free, so VINT
+* goes where the output stage stops, as it does when the channel is driven
+* past full scale
+vdds vdds 0 {vdd}
+ibiass iints 0 {ibias}
+vsumsref vsums 0 {vsum}
+vsumsdrv sums 0 {vsum}
+xswing vdds 0 sums vsums vints vints vdds iints 0 0 vdump_idle vdds 0 stico_core
+cloads vints 0 30f
+
 * Transient copy: DAC-like current steps into SUM through its 0.3 pF
 vrstb rstb_src 0 pwl(0 {vdd} {trel} {vdd} {trel+5n} 0)
 xrstb rst_n rstb_src vdrv 0 sg13g2_inv_1
@@ -110,6 +120,8 @@ let vedge = 0
 let vedge20 = 0
 let vint_lo20 = 0
 let vint_hi20 = 0
+let vint_min_v = 0
+let vint_max_v = 0
 let vhold = 0
 let drive = 0
 let level = 0
@@ -233,6 +245,22 @@ end
 alter vsumdrv dc = $&vsumc
 alter vinto dc = $&vthc
 
+* the output's reach with SUM 0.3 V either side of VSUM
+echo "integrator_op: output swing"
+let drive = vsumc + 0.3
+alter vsumsdrv dc = $&drive
+op
+let vint_min_v = v(vints)
+let drive = vsumc - 0.3
+alter vsumsdrv dc = $&drive
+op
+let vint_max_v = v(vints)
+alter vsumsdrv dc = $&vsumc
+if vint_min_v ge vint_lo20 or vint_max_v le vint_hi20
+  echo "output swing inside the 20 dB edges"
+  quit 1
+end
+
 echo "integrator_op: transient"
 alter lservo = 1u
 alter cservo = 1p
@@ -296,6 +324,8 @@ echo "vint_hi_v = $&vint_hi_v"
 echo "vint_lo_v = $&vint_lo_v"
 echo "vint_hi20_v = $&vint_hi20_v"
 echo "vint_lo20_v = $&vint_lo20_v"
+echo "vint_min_v = $&vint_min_v"
+echo "vint_max_v = $&vint_max_v"
 echo "sum_dev_mv = $&sum_dev_mv"
 echo "sum_pos_mv = $&sum_pos_mv"
 echo "sum_neg_mv = $&sum_neg_mv"

@@ -57,7 +57,7 @@ def main():
           f"({', '.join(f'{value:+.2f}' for value in falls)}) (dac_step)")
     print(f"sndr: tau_D {tau_d * 1e9:.2f} ns, {tau_d / stico.PERIOD * 100:.2f}% of T, resolution "
           f"{tresolve * 1e9:.2f} ns at 1 mV, offset taken as {params.offset * 1e3:.1f} mV (comparator_tran)")
-    print(f"sndr: VINT range {params.range_low:+.3f} to {params.range_high:+.3f} V about VTH to the 20 dB edges, "
+    print(f"sndr: VINT range {params.range_low:+.3f} to {params.range_high:+.3f} V about VTH to the output swing, "
           f"DC gain {gain_db:.1f} dB at least (integrator_op)")
     print(f"sndr: SUM window {params.sum_low:+.3f} to {params.sum_high:+.3f} V about VSUM (sum_window), reset level "
           f"{params.reset_level:+.3f} V about VTH (bias_op)")

@@ -285,9 +285,10 @@ Review of the landed channel
        VINT at that range and dropped charge past -0.10 V on SUM, was
        0.504% FS off while the transistors lost no charge.
      - serious
-     - The model clips VINT at the integrator's 20 dB edges and takes the
-       SUM window from a sweep of SUM with the conveyor and the DAC in
-       place (``sum_window``).
+     - The model clips VINT at the integrator's output swing, where VINT
+       stops with SUM driven 0.3 V past VSUM (``integrator_op``), and
+       takes the SUM window from a sweep of SUM with the conveyor and the
+       DAC in place (``sum_window``).
      - ``channel_fast_low_vdd``, the channel at the fast corner with VDD
        at 1.08 V, with the rows ``fast_low_vdd_gain`` and
        ``fast_low_vdd_model``.
@@ -359,11 +360,13 @@ Review of the landed channel
        device in place (about +0.38 V at tt, the end of its sweep), and
        overload has a bench of its own.
      - ``overload`` with the rows ``overload_recovery``,
-       ``overload_model_recovery`` and ``overload_model_vint``.
+       ``overload_model_recovery`` and ``overload_model_clip``.
    * - 32
      - A wider output stage cannot give +-0.455 V about 0.54 V at the ff,
        85 C, 1.08 V crossing.
      - moderate
      - C_INT stays. The loop keeps its charge past the 40 dB range, so the
-       model takes the range to the 20 dB edges.
+       model takes the range to the output's swing. Between the 20 dB edge
+       and the swing SUM takes a growing share of VINT's excursion, which
+       the model leaves out.
      - ``channel_fast_low_vdd`` (finding 21).

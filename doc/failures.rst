@@ -329,6 +329,29 @@ Precharge driven from READY alone never ended
    internal reset 291 ns after RST_N, and WE settled 2.85 mV above VSET
    within the ranges.
 
+Model off the transistors in overload
+   The first ``overload`` run (CI run of revision e693e96, tt) came back
+   within 0.1% FS in 9 cycles after 1.3 FS and in 5 after 1.1 FS, the
+   model in 4 after both, and held VINT 107 to 109 mV closer to VTH than
+   the transistors over the last cycles of the overload. The waveforms
+   showed two causes. The integrator ran VINT to 8 mV above VSS, where
+   the model clipped it at the 20 dB edge; and past about +0.38 V on SUM
+   the pass device ran out of drain voltage, so the cell kept the charge
+   that SUM could not take and gave it back after the overload: SUM stayed
+   near +0.40 V for four cycles at 0 nA while the DAC drained it, where the
+   model had dropped that charge. ``integrator_op`` now also drives SUM
+   0.3 V either side of VSUM with VINT free, and the model clips VINT
+   there (0.008 and 1.188 V at tt against the 20 dB edges at 0.116 and
+   1.092 V); charge past the top of the SUM window is held and returned
+   rather than lost, while past the bottom, where the NMOS sinks leave
+   saturation, it is still lost. On the waveforms of the overload steps
+   rerun at tt with the new step decks (``signoff sim``), and with the
+   swing from a standalone run of the new ``integrator_op`` at tt (the
+   bench's own run of it stopped on two vectors that the first version
+   of the deck left undefined, since mended), the model came back in 4
+   and 8 cycles against the transistors' 5 and 9, and VINT over the last
+   four overload cycles differed by 1.0 and 0.7 mV.
+
 Channel operating point unsolved at slow with the READY latch
    In the clean-clone CI run of revision e693e96 the slow channel's steps
    at 0 and +20 nA, and the slow VSET 0.75 V step at 0 nA, stopped before
@@ -336,11 +359,35 @@ Channel operating point unsolved at slow with the READY latch
    transient op reported a too-small timestep at VSET. The READY latch is
    bistable, and with the precharge switch between VSET and WE the search
    found no way into either state. The other steps, with larger inputs,
-   solved. The step decks now start the search with READY low
-   (``.nodeset``), as the latch is cleared in reset, and the operating
-   point of each failing deck then solved. That is a starting guess for
-   the DC solution, not an initial condition, so the run still starts
-   from the circuit's own operating point.
+   solved. The step decks then started the search with READY low
+   (``.nodeset``), as the latch is cleared in reset, and the three decks
+   above solved, but the next clean-clone CI run (revision bd8d949) stopped
+   the same way on the slow VSET 0.85 V step at -250 nA. Operating points
+   of the step deck alone over 169 cases (three corners, VSET 0.75, 0.80
+   and 0.85 V, inputs from -416 to +416 nA, the fast 1.08 V crossing and
+   the twelve mismatch samples), with WE and VSET also given the VSET
+   source's value as guesses, then failed in 15, all at slow or at
+   -416 nA: gmin and source stepping ran the PSP devices, which have no
+   voltage limiting, into NaN. A start as the chip starts (ngspice
+   ``optran``: every node at 0 V, the supplies, VSET, the cell and its
+   current ramped up over 10 us, then 100 us with RST_N low, the reset
+   time of the datasheet) solved every slow and typical case tried with
+   20 ns steps, but stopped on every fast one (85 C), which 10 ns steps
+   solved. The step decks now keep the guesses and fall back to that
+   ramp with 10 ns steps where Newton, gmin and source stepping fail
+   (``optran 1 1 1 10n 110u 10u``); all 15 failing cases then solved, in
+   125 to 177 s each. READY was set in 13 of them. In one slow mismatch
+   sample at -250 nA WE sat 2.3 mV above VSET with READY low, which the
+   OTA's offset explains, and at VSET 0.85 V and -416 nA, past full
+   scale, READY stood at 0.23 V. At -187 nA, VSET 0.75 V and slow, 40 us
+   of ramp had been too short (WE 1.4 mV off VSET, READY still low).
+   Neither start is an initial condition at the answer. As the operating
+   point is already the reset state, the decks now hold RST_N low for one
+   clock cycle instead of four, which saves three cycles of each step's
+   transient. With one reset cycle and every step started by the ramp
+   (20 ns steps, before the fallback order was settled), the slow VSET
+   0.85 V bench ran all three steps (``signoff sim`` of
+   ``channel_vset_high`` at slow), with a WE shift of 0.022 mV.
 
 Leaf layouts
 ------------

@@ -182,9 +182,19 @@ def run_loop(params, current, seed=1, falling_edge=False):
     gain = 1.0 + shaped_noise(rng, p.gain_noise_white, p.gain_noise_flicker, cycles, runs)
     drive = current + noise + p.input_offset
 
-    # limit the charge where VINT ends its range and SUM leaves its window
+    # Limit the charge where VINT ends its range and SUM leaves its window.
+    # Below the window the NMOS sinks on SUM leave saturation and their
+    # charge is lost. Above it the pass device runs out of drain voltage,
+    # so the cell's charge stays on the cell (held) and comes back once
+    # SUM is inside the window again.
     lowest = p.c_int * (p.reset_level - p.range_high + p.sum_low)
     highest = p.c_int * (p.reset_level - p.range_low + p.sum_high)
+
+    def limit(charge, held):
+        charge = charge + held
+        held = np.maximum(charge - highest, 0.0)
+        return np.maximum(np.minimum(charge, highest), lowest), held
+
     follow = 1.0 / (1.0 + 10.0 ** (-p.gain_db / 20.0))
 
     # VINT below VTH plus the offset is a charge above this threshold. The
@@ -197,6 +207,7 @@ def run_loop(params, current, seed=1, falling_edge=False):
     late = drive * (PERIOD - delay)
 
     charge = np.zeros(runs)
+    held = np.zeros(runs)
     previous = np.zeros(runs, dtype=bool)
     level = np.full(runs, p.iref_source)
     bits = np.zeros((cycles, runs), dtype=bool)
@@ -216,7 +227,7 @@ def run_loop(params, current, seed=1, falling_edge=False):
 
         # keep the previous packet until the update edge
         charge += early[n] + level * gain[n] * delay
-        np.minimum(np.maximum(charge, lowest, out=charge), highest, out=charge)
+        charge, held = limit(charge, held)
 
         # add the transition charge at the switch
         if injects:
@@ -229,7 +240,7 @@ def run_loop(params, current, seed=1, falling_edge=False):
         flowing[3, n] = drive[n] + level * gain[n]
         before = flowing[3, n]
         charge += late[n] + level * gain[n] * (PERIOD - delay)
-        np.minimum(np.maximum(charge, lowest, out=charge), highest, out=charge)
+        charge, held = limit(charge, held)
         previous = bit
 
     # find VINT and SUM just before and after the decision and update edges

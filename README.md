@@ -274,7 +274,7 @@ parameter that it takes. The slow column is from run M.
 | transition charge at a D rise and a D fall | `dac_step`, five edges each | +1.451 and -1.105 fC |
 | tau_D | `comparator_tran` | 88.72 ns (3.4% of T) |
 | comparator offset | `comparator_tran` decides 1 mV correctly, so 1 mV is taken | 1.0 mV |
-| VINT range about VTH and DC gain | `integrator_op`, to where the gain falls under 20 dB | -0.443 to +0.450 V, 52.1 dB |
+| VINT range about VTH and DC gain | `integrator_op`, where VINT stops with SUM driven 0.3 V past VSUM; the gain at VTH and 0.30 V either side | VALUE_SWING |
 | dynamic resistance of SUM | `integrator_op`, SUM's excursion under its 320 nA steps | 75.0 kOhm |
 | SUM window about VSUM | `sum_window`, where the current into SUM moves by 1% of 320 nA, with the conveyor and the DAC in place | -0.104 to +0.391 V |
 | reset level, VSUM less VTH | `bias_op` | -0.171 V |
@@ -352,7 +352,13 @@ The `overload` bench holds the channel at 1.1 and 1.3 times the measured
 full scale for 24 cycles, then at 0 nA for 24, and runs the model on the
 same input. It prints the cycles until the charge still held beyond the
 zero-input band is under 0.1% FS over a 128-cycle frame, which is VINT
-within 27 mV of that band at tt.
+within 27 mV of that band at tt. In overload the integrator runs VINT to
+within about 10 mV of its rail, and past about +0.38 V on SUM the pass
+device runs out of drain voltage, so the cell keeps the charge that SUM
+cannot take and gives it back once SUM is inside its window again. The
+model therefore clips VINT at the output's swing from `integrator_op`
+and holds the charge past the top of the SUM window; past the bottom,
+where the NMOS sinks leave saturation, the charge is lost.
 
 ## Decimator
 
