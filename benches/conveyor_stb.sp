@@ -36,6 +36,10 @@ itian 0 pass_gate dc 0 ac 0
 .control
 set num_threads=1
 
+* the worst phase margin and pole ratio over the currents are the figures
+let pm_worst = 1000
+let ratio_worst = 1e12
+
 foreach current 0 250e-9 -250e-9
   alter iredox dc = $current
 
@@ -48,7 +52,7 @@ foreach current 0 250e-9 -250e-9
   * moves by about I/gm, and it must stay inside its compliance window
   let sum_off = v(sum) - v(vsum)
   let sum_offset_mv = sum_off * 1e3
-  echo "sum_offset_mv = $&sum_offset_mv"
+  echo "conveyor_stb at $current A: SUM is $&sum_offset_mv mV from VSUM"
   if $current = 0
     if abs(sum_off) > 5e-3
       echo "conveyor_stb at 0 A: SUM is more than 5 mV from VSUM, no figure"
@@ -144,12 +148,17 @@ foreach current 0 250e-9 -250e-9
   let pole_ratio = p2 / ugf
   let ota_p2_mhz = p2 / 1e6
   echo "conveyor_stb at $current A: OTA non-dominant pole near $&ota_p2_mhz MHz"
-  echo "pole_ratio = $&pole_ratio"
 
-  let pm_deg = pm
   let ugf_khz = ugf / 1e3
-  echo "pm_deg = $&pm_deg"
-  echo "ugf_khz = $&ugf_khz"
+  echo "conveyor_stb at $current A: phase margin $&pm deg at $&ugf_khz kHz, pole ratio $&pole_ratio"
+  if pm < pm_worst
+    let pm_worst = pm
+  end
+  if pole_ratio < ratio_worst
+    let ratio_worst = pole_ratio
+  end
 end
+echo "pm_deg = $&pm_worst"
+echo "pole_ratio = $&ratio_worst"
 .endc
 .end

@@ -60,6 +60,7 @@ let level = 0
 let rlevel = 0
 let ugf = 0
 let phase = 0
+let pm_worst = 1000
 
 * find VTH and VSUM as the bias makes them; each op makes a new plot, so
 * both are carried in variables
@@ -171,12 +172,17 @@ while ncase lt 4
     quit 1
   end
   meas ac phase find tph at=$&ugf > /dev/null
-  let pm_deg = 180 + phase
+  let pm_case = 180 + phase
   let ugf_mhz = ugf/1e6
-  echo "pm_deg = $&pm_deg"
-  echo "ugf_mhz = $&ugf_mhz"
+  echo "integrator_stb: phase margin $&pm_case deg at $&ugf_mhz MHz"
+  if pm_case lt pm_worst
+    let pm_worst = pm_case
+  end
   let ncase = ncase + 1
 end
+
+* the worst of the four cases is the figure
+echo "pm_deg = $&pm_worst"
 .endc
 
 .end

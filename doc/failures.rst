@@ -329,6 +329,18 @@ Precharge driven from READY alone never ended
    internal reset 291 ns after RST_N, and WE settled 2.85 mV above VSET
    within the ranges.
 
+Stability rows judging the last case only
+   ``conveyor_stb`` printed its phase margin and pole ratio once for each
+   of its three input currents, and ``integrator_stb`` its phase margin
+   once for each of its four cases, and signoff took the last printed
+   value as the row's figure. In the CI run of revision e764484 the
+   ``ota_pole_ratio`` row was judged on 36.1, 42.4 and 28.9 (at -250 nA)
+   while the worst ratios, at +250 nA, were 10.8, 9.6 and 11.0 at tt, slow
+   and fast; the phase-margin rows happened to end on their worst case.
+   Both decks now print each case as text and the worst as the figure
+   (``signoff sim`` at tt: 67.98 deg and 10.83 for the conveyor, 80.79 deg
+   for the integrator).
+
 Model off the transistors in overload
    The first ``overload`` run (CI run of revision e693e96, tt) came back
    within 0.1% FS in 9 cycles after 1.3 FS and in 5 after 1.1 FS, the

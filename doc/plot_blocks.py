@@ -63,7 +63,7 @@ def run_copy(deck, name, edit):
 def margins(log):
     """Phase margin at each swept current, in the order of the sweep."""
     currents = [float(value) for value in re.findall(r"^conveyor_stb at (\S+) A: loop gain", log, re.M)]
-    values = [float(value) for value in re.findall(r"^pm_deg = (\S+)", log, re.M)]
+    values = [float(value) for value in re.findall(r"^conveyor_stb at \S+ A: phase margin (\S+) deg", log, re.M)]
     if len(currents) != len(CURRENTS) or len(values) != len(CURRENTS):
         sys.exit(f"plot_blocks: {len(values)} phase margins for {len(CURRENTS)} currents")
     return np.array(currents), np.array(values)

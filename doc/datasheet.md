@@ -110,7 +110,8 @@ tt, slow and fast.
 The worst range margin at slow is 2.86 times the offset sigma there, short
 of the 3 that the design aims at, and is listed in `signoff/pending`.
 
-The conveyor's phase margin row lists the worst of its three currents.
+The conveyor's phase margin and pole ratio rows list the worst of its three
+currents, and the integrator's phase margin the worst of its four cases.
 The noise figure is an estimate from `.noise`, because devices are silent
 in a transient run.
 
