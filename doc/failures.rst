@@ -329,17 +329,17 @@ Precharge driven from READY alone never ended
    internal reset 291 ns after RST_N, and WE settled 2.85 mV above VSET
    within the ranges.
 
-Stability rows judging the last case only
+Stability tables showing the last case
    ``conveyor_stb`` printed its phase margin and pole ratio once for each
    of its three input currents, and ``integrator_stb`` its phase margin
-   once for each of its four cases, and signoff took the last printed
-   value as the row's figure. In the CI run of revision e764484 the
-   ``ota_pole_ratio`` row was judged on 36.1, 42.4 and 28.9 (at -250 nA)
-   while the worst ratios, at +250 nA, were 10.8, 9.6 and 11.0 at tt, slow
-   and fast; the phase-margin rows happened to end on their worst case.
-   Both decks now print each case as text and the worst as the figure
-   (``signoff sim`` at tt: 67.98 deg and 10.83 for the conveyor, 80.79 deg
-   for the integrator).
+   once for each of its four cases. signoff judges every value printed
+   under a row's name, so each case was held to its limit, but its table
+   of values (``values.csv``) kept the last: in the CI run of revision
+   e764484 it gave the pole ratio as 36.1, 42.4 and 28.9 (at -250 nA),
+   while the worst, at +250 nA, were 10.8, 9.6 and 11.0 at tt, slow and
+   fast. Both decks now print each case as text and the worst as the
+   figure (``signoff sim`` at tt: 67.98 deg and 10.83 for the conveyor,
+   80.79 deg for the integrator).
 
 Model off the transistors in overload
    The first ``overload`` run (CI run of revision e693e96, tt) came back

@@ -77,51 +77,56 @@ benches at that corner. The figures come from these runs:
 
 | run | what |
 |---|---|
-| K | `.ci/run` on a clean clone of revision e693e96 with an empty HOME, 6212 s on eight cores. The four leaf configurations gave SIGNOFF PASS; `signoff/stico.toml` gave SIGNOFF FAIL (see below) |
+| O | `.ci/run` on a clean clone of revision e764484 with an empty HOME, 5897 s on eight cores. The four leaf configurations gave SIGNOFF PASS; `signoff/stico.toml` gave SIGNOFF FAIL on one item (see below) |
+| P | `.ci/run` on a clean clone of revision 1aea1d3 with an empty HOME, 5662 s on eight cores. All five configurations in `signoff/` gave SIGNOFF PASS; every row of `signoff/stico.toml` was met and all four planted faults of the channel were caught. Its figures equal run O's, and its pole ratios are the worst case of each corner |
 | L | `benches/channel.py --steps 0,113,-187 --cycles 32 --settle 8` with the model, at tt and slow on revision 3745a6c, inputs that the benches do not use |
-| N | `signoff sim` of `channel` at slow and fast, and of `channel_fast_low_vdd` at fast with VDD at 1.08 V, on revisions 3745a6c and 2ab69cb |
+| A | `.ci/run` on a clean clone of revision 0b7a0ad, when only the core was drawn; its +200 nA step at tt is the waveform plot below, and its slow corner's parameters drew the SNDR plots |
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| DC gain and linearity error, offset removed | <= 1.5% FS | 0.150% (K) | 0.182% (N) | 0.127% (K) | channel |
-| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.018 mV (K) | 0.025 mV (N) | 0.016 mV (N) | channel |
-| model against transistors, mean current | <= 0.5% FS | 0.176% (K); 0.176% on L's inputs | 0.233% (N); 0.233% on L's inputs | 0.269% (N) | channel |
-| model ones density, VINT swing, SUM ends, delay | 0.0625, 60 mV, 15 mV, 10 ns | 0.000, 10.2 mV, 7.2 mV, 0.21 ns (K) | 0.031, 35.1 mV, 12.7 mV, 0.54 ns (N) | 0.031, 35.8 mV, 7.4 mV, 0.18 ns (N) | channel |
-| ff, 85 C, 1.08 V: gain error and model | <= 1.5%, <= 0.5% FS | | | 0.172%, 0.171% (K) | channel_fast_low_vdd |
-| range margin over 6 mismatch samples | >= 0 | 60.9 nA (K) | 16.4 nA, 2.86 offset sigma (K) | | mismatch, mismatch_margin |
-| peak SNDR in 1.5 kHz, model | >= 62 dB (slow) | | 63.2 dB (K) | | sndr |
-| dynamic range, model (stretch) | >= 66 dB (slow) | | 61.3 dB, missed (K) | | sndr |
-| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 68.0 deg (K) | 64.4 deg (K) | 70.2 deg (K) | conveyor_stb |
-| conveyor OTA pole over loop crossover | >= 8 | 10.8 (K) | 9.6 (K) | 11.0 (K) | conveyor_stb |
-| integrator phase margin, operation and reset | >= 55 deg | 80.8 deg (K) | 80.5 deg (K) | 81.0 deg (K) | integrator_stb |
-| bias start-up from a 10 us ramp | <= 100 us | 21.7 us (K) | 17.7 us (K) | 29.9 us (K) | startup |
-| input-referred noise, 1 Hz to 1.5 kHz (.noise estimate) | <= 50 pA | 40.2 pA (K) | 34.6 pA (K) | 48.5 pA (K) | noise |
-| the same, sink half of the DAC alone on SUM | | 59.7 pA (K) | 54.2 pA (K) | 65.7 pA (K) | noise |
-| power: analog + decimator (scaled) | <= 35 uW | 11.21 + 2.17 = 13.38 uW (K) | | | power |
-| Iref measured on the DAC (plan: 270 to 400 nA) | | 323.3 nA (K) | 278.3 nA (N) | 384.6 nA (N) | channel |
-| zero-input offset | | 0.27 nA (K) | 0.18 nA (N) | 0.35 nA (N) | channel |
-| Iref less 250 nA and offset | >= 0 | 72.9 nA (K) | 27.7 nA (N) | 134.2 nA (N) | channel |
-| SUM less VSUM over the steps | -100 to +200 mV | -54 to +59 mV (K) | -48 to +53 mV (N) | -61 to +66 mV (N) | channel |
-| tau_D from the bit edges (plan: 20 to 130 ns) | | 55.5 ns (K) | 89.2 ns (N) | 32.2 ns (N) | channel |
-| overload: recovery within 0.1% FS after 1.3 FS | <= 16 cycles | 9 cycles (K) | | | overload |
+| DC gain and linearity error, offset removed | <= 1.5% FS | 0.150% (O) | 0.182% (O) | 0.127% (O) | channel |
+| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.018 mV (O) | 0.025 mV (O) | 0.018 mV (O) | channel |
+| model against transistors, mean current | <= 0.5% FS | 0.176% (O); 0.176% on L's inputs | 0.233% (O); 0.233% on L's inputs | 0.270% (O) | channel |
+| model ones density, VINT swing, SUM ends, delay | 0.0625, 60 mV, 15 mV, 10 ns | 0.000, 10.2 mV, 7.2 mV, 0.21 ns (O) | 0.031, 35.1 mV, 12.6 mV, 0.54 ns (O) | 0.031, 35.9 mV, 7.4 mV, 0.18 ns (O) | channel |
+| ff, 85 C, 1.08 V: gain error and model | <= 1.5%, <= 0.5% FS | | | 0.172%, 0.171% (O) | channel_fast_low_vdd |
+| range margin over 6 mismatch samples | >= 0 | 60.9 nA (O) | 16.4 nA, 2.86 offset sigma (O) | | mismatch, mismatch_margin |
+| peak SNDR in 1.5 kHz, model | >= 62 dB (slow) | | 63.2 dB (O) | | sndr |
+| dynamic range, model (stretch) | >= 66 dB (slow) | | 61.3 dB, missed (O) | | sndr |
+| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 68.0 deg (O) | 64.4 deg (O) | 70.2 deg (O) | conveyor_stb |
+| conveyor OTA pole over loop crossover | >= 8 | 10.8 (O) | 9.6 (O) | 11.0 (O) | conveyor_stb |
+| integrator phase margin, operation and reset | >= 55 deg | 80.8 deg (O) | 80.5 deg (O) | 81.0 deg (O) | integrator_stb |
+| bias start-up from a 10 us ramp | <= 100 us | 21.7 us (O) | 17.7 us (O) | 29.9 us (O) | startup |
+| input-referred noise, 1 Hz to 1.5 kHz (.noise estimate) | <= 50 pA | 40.2 pA (O) | 34.6 pA (O) | 48.5 pA (O) | noise |
+| the same, sink half of the DAC alone on SUM | | 59.7 pA (O) | 54.2 pA (O) | 65.7 pA (O) | noise |
+| power: analog + decimator (scaled) | <= 35 uW | 11.21 + 2.17 = 13.38 uW (O) | | | power |
+| Iref measured on the DAC (plan: 270 to 400 nA) | | 323.3 nA (O) | 278.3 nA (O) | 384.6 nA (O) | channel |
+| zero-input offset | | 0.27 nA (O) | 0.18 nA (O) | 0.36 nA (O) | channel |
+| Iref less 250 nA and offset | >= 0 | 72.9 nA (O) | 27.7 nA (O) | 134.2 nA (O) | channel |
+| SUM less VSUM over the steps | -100 to +200 mV | -54 to +59 mV (O) | -48 to +53 mV (O) | -61 to +66 mV (O) | channel |
+| tau_D from the bit edges (plan: 20 to 130 ns) | | 55.5 ns (O) | 89.2 ns (O) | 32.2 ns (O) | channel |
+| overload: recovery within 0.1% FS after 1.3 FS | <= 16 cycles | 9 cycles (O); model 1 cycle off, VINT 1.0 mV off | | | overload |
 
-In run K, `signoff/stico.toml` failed because the slow channel's 0 and
-+20 nA steps, the slow VSET 0.75 V step at 0 nA and the slow VSET 0.85 V
-step at -250 nA found no operating point once the READY latch was in the
-channel (`doc/failures.rst`). The step decks now start that search with
-READY low. The three decks that failed at 0 and +20 nA were rerun in full
-from run K's folders with that start and ended normally. A whole CI run
-of the revision with that change has not been made yet. Every other row
-of run K was met, its two overload model rows stand in `signoff/pending`,
-and all four planted faults of the channel were caught.
+In run O, `signoff/stico.toml` failed on one item: the overload bench's
+`model_clip_mv` of 1.04 mV, met against its 60 mV limit, was taken by
+signoff's figure check for a value missing its unit's prefix. The bench
+now declares it as printed. Every other row was met, including both
+overload model rows, and all four planted faults of the channel were
+caught. signoff judged each of the conveyor's three currents, but its
+table of run O's values kept the last for the pole ratio (36.1, 42.4 and
+28.9 at tt, slow and fast); the table above gives the worst, at +250 nA,
+from the same logs, and the bench now prints the worst as its figure
+(`doc/failures.rst`). The step decks of run O found every operating
+point without the supply-ramp fallback.
 
-Each command bench prints the CPU time of its ngspice runs. In run K:
-channel 5,673 CPU-s at tt and 5,265 at fast, channel_fast_low_vdd 2,565,
-each mismatch sample about 1,800 (six at tt), each mismatch_margin sample
-about 640 (six at slow), overload 2,340, power 954 and sndr 834. A powerup
-run takes about 470 CPU-s a corner (schematic conveyor) and
-`integrator_op` 420 to 650 s. Run K took 6212 s in all, far above the
-30-minute aim and inside the 120-minute limit.
+Each command bench prints the CPU time of its ngspice runs. In run O:
+channel 5,353 CPU-s at tt, 5,059 at slow and 5,003 at fast,
+channel_fast_low_vdd 2,606, each mismatch sample 1,466 to 1,631 (six at
+tt), each mismatch_margin sample 575 to 663 (six at slow), the VSET
+benches 1,635 and 1,689, overload 2,604, power 898 and sndr 1,036. The
+`integrator_op` block deck inside them ran 525 to 769 s (wall time on the
+loaded machine); the deck benches such as `powerup` print no CPU time.
+Run O took 5897 s in all, far above the 30-minute aim and inside
+the 120-minute limit; run P took 5662 s.
 
 The noise rose with the extracted leaves (36.3, 29.7 and 45.6 pA at tt,
 slow and fast with only the core extracted), so the 30 pA stretch is now
@@ -137,6 +142,16 @@ therefore 32 cycles after 8 of settling, and the mismatch and VSET steps
 start-to-end charge, so the shorter window costs no accuracy. `make
 channel-long CORNER=slow` runs the 256-cycle steps at one corner; they
 have not been run on this revision (see `signoff/pending`).
+
+Each step deck starts from the channel's operating point in reset, with
+RST_N low, WE precharged to VSET and the cell's current flowing, and
+releases RST_N after one clock cycle. Where Newton, gmin and source
+stepping find no operating point (15 of 169 cases in a sweep of the step
+deck's operating point over corners, VSET and input, all at slow or past
+full scale), ngspice finds it as the chip starts: every node at 0 V, the
+supplies, VSET and the cell ramped up over 10 us, and 100 us more with
+RST_N low (`doc/failures.rst`). In run O every step deck found its
+operating point without that ramp.
 
 ## The channel at +200 nA
 
@@ -265,16 +280,16 @@ gives.
 `benches/blocks.py` runs the block decks below at the bench's corner, one
 ngspice process each on one thread, for the `sndr`, `channel`,
 `channel_fast_low_vdd` and `overload` benches, and `sndr` prints every
-parameter that it takes. The slow column is from run M.
+parameter that it takes. The slow column is from run O.
 
-| parameter | taken from | slow corner (M) |
+| parameter | taken from | slow corner (O) |
 |---|---|---|
 | Iref source and sink | the DAC deck of `channel` | 278.67 and 277.84 nA |
 | C_INT | the same deck | 4.416 pF |
-| transition charge at a D rise and a D fall | `dac_step`, five edges each | +1.451 and -1.105 fC |
+| transition charge at a D rise and a D fall | `dac_step`, five edges each | +1.429 and -1.096 fC |
 | tau_D | `comparator_tran` | 88.72 ns (3.4% of T) |
 | comparator offset | `comparator_tran` decides 1 mV correctly, so 1 mV is taken | 1.0 mV |
-| VINT range about VTH and DC gain | `integrator_op`, where VINT stops with SUM driven 0.3 V past VSUM; the gain at VTH and 0.30 V either side | VALUE_SWING |
+| VINT range about VTH and DC gain | `integrator_op`, where VINT stops with SUM driven 0.3 V past VSUM; the gain at VTH and 0.30 V either side | -0.535 to +0.533 V, 52.1 dB |
 | dynamic resistance of SUM | `integrator_op`, SUM's excursion under its 320 nA steps | 75.0 kOhm |
 | SUM window about VSUM | `sum_window`, where the current into SUM moves by 1% of 320 nA, with the conveyor and the DAC in place | -0.104 to +0.391 V |
 | reset level, VSUM less VTH | `bias_op` | -0.171 V |
@@ -310,8 +325,8 @@ falling-edge variant at least 3 dB below in peak SNDR.
 
 At low amplitude the loop's own idle patterns set the floor. The ideal
 loop at the slow corner's Iref and tau_D reaches only 15 dB at -40 dBFS,
-and its dynamic range by the same extrapolation is 57.1 dB, while run M
-gives 61.4 dB with the block parameters, whose small DC terms (the 0.8 nA
+and its dynamic range by the same extrapolation is 57.1 dB, while run O
+gives 61.3 dB with the block parameters, whose small DC terms (the 0.8 nA
 between the DAC halves, the net transition charge and the conveyor
 offset) break up the idle patterns. The 66 dB stretch is out of reach of
 this loop as it stands.

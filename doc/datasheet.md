@@ -51,9 +51,9 @@ flow into VDUMP, the decimator is cleared, and a switch in the conveyor
 charges the cell from VSET until the conveyor's amplifier leaves its rail,
 which sets its READY latch. The loop leaves reset only when RST_N is high
 and READY is set, so an early release cannot start the loop with WE away
-from VSET. From a discharged pad WE was ready 20 to 39 us after the
-supply ramp began in the `powerup` bench (schematic cells, extracted
-conveyor at slow), so 100 us leaves a margin of more than two. VSET
+from VSET. From a discharged pad WE was ready 20.6 to 38.5 us after the
+supply ramp began in the `powerup` bench (every leaf extracted, run O),
+so 100 us leaves a margin of more than two. VSET
 supplies the cell's charge in reset, up to about 85 pC with peaks of about
 35 uA, so it sags by up to 0.1 V through a 10 kOhm source and recovers
 before the release.
@@ -67,8 +67,10 @@ Keep test tones below 600 Hz, because sinc2 droops by 7.8 dB at 1.5 kHz.
 An input beyond full scale saturates the bitstream, the integrator runs
 to its rail, and SUM rises toward WE. After 24 cycles at 1.3 times full
 scale the channel needed 9 cycles to come back within 0.1% FS at tt
-(`overload`, extracted), so the code of the frame that holds the overload
-and of the next one are disturbed.
+(`overload`, extracted, run O), so the code of the frame that holds the
+overload and of the next one are disturbed. Past about +0.38 V on SUM the
+cell keeps the charge that the channel cannot take and returns it after
+the overload, so the code counts it late rather than losing it.
 
 ## Results
 
@@ -80,32 +82,34 @@ capacitance only; *model* for the loop model with its parameters from
 block simulations at that corner; *logic* for the decimator in Icarus;
 *flow* for the OpenROAD flow. The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case
-passives). The runs are those of the README's results: K is the clean-clone
-CI run of revision e693e96, L the channel with the model on inputs 0, +113
-and -187 nA that the benches do not use, and N single-bench runs of the
-channel at slow and fast. Typical is tt; minimum and maximum are taken over
-tt, slow and fast.
+passives). The runs are those of the README's results: O is the clean-clone
+CI run of revision e764484, and L the channel with the model on inputs 0,
++113 and -187 nA that the benches do not use; the curves below are from
+run A, the clean-clone CI run of revision 0b7a0ad, when only the core was
+drawn. Typical is tt; minimum and
+maximum are taken over tt, slow and fast.
 
 | parameter | limit | min | typ | max | source, run |
 |---|---|---|---|---|---|
-| DC gain and linearity error, offset removed | <= 1.5% FS | 0.127% | 0.150% | 0.182% | extracted; K (tt), N |
-| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.016 mV | 0.018 mV | 0.025 mV | extracted; K (tt), N |
-| model against transistors, mean current | <= 0.5% FS | 0.176% | 0.176% | 0.269% | model and extracted; K (tt), N; 0.176% and 0.233% on L's inputs at tt and slow |
-| full scale (Iref) | 270 to 400 nA | 278.3 nA | 323.3 nA | 384.6 nA | extracted; K (tt), N |
-| zero-input offset | | 0.18 nA | 0.27 nA | 0.35 nA | extracted; K (tt), N |
-| range margin (Iref less 250 nA and offset) | >= 0 | 27.7 nA | 72.9 nA | 134.2 nA | extracted; K (tt), N |
-| input-referred noise, 1 Hz to 1.5 kHz | <= 50 pA rms | 34.6 pA | 40.2 pA | 48.5 pA | .noise estimate, extracted; K |
-| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 64.4 deg | 68.0 deg | 70.2 deg | extracted; K |
-| integrator phase margin | >= 55 deg | 80.5 deg | 80.8 deg | 81.0 deg | extracted; K |
-| bias start-up, 10 us supply ramp | <= 100 us | 17.7 us | 21.7 us | 29.9 us | extracted; K |
-| tau_D | 20 to 130 ns | 32.2 ns | 55.5 ns | 89.2 ns | extracted; K (tt), N |
-| power, analog + decimator | <= 35 uW | | 13.38 uW | | extracted and kit cells; K (decimator 2.17 uW, scaled from 10 MHz) |
-| overload recovery after 1.3 FS, to 0.1% FS | <= 16 cycles | | 9 cycles | | extracted; K |
-| range margin over 6 mismatch samples at slow | >= 0 | 16.4 nA | | | extracted; K (2.86 times the offset sigma of 5.75 nA at slow) |
-| mismatch at tt, 6 samples: gain error, offset sigma | <= 1.5% FS | 0.072% | | 0.246% | extracted; K (offset sigma 6.09 nA) |
-| peak SNDR in 1.5 kHz | >= 62 dB at slow | | 63.2 dB | | model; K (slow) |
-| dynamic range (stretch 66 dB) | | | 61.3 dB | | model; K (slow) |
-| WE ready after the supply ramp starts, from a discharged pad | | 20.2 us | 28.6 us | 38.5 us | powerup; extracted conveyor at slow (N), schematic conveyor at tt and fast |
+| DC gain and linearity error, offset removed | <= 1.5% FS | 0.127% | 0.150% | 0.182% | extracted; O |
+| working-electrode shift, 0 to +-250 nA | <= 1 mV | 0.018 mV | 0.018 mV | 0.025 mV | extracted; O |
+| model against transistors, mean current | <= 0.5% FS | 0.176% | 0.176% | 0.270% | model and extracted; O; 0.176% and 0.233% on L's inputs at tt and slow |
+| full scale (Iref) | 270 to 400 nA | 278.3 nA | 323.3 nA | 384.6 nA | extracted; O |
+| zero-input offset | | 0.18 nA | 0.27 nA | 0.36 nA | extracted; O |
+| range margin (Iref less 250 nA and offset) | >= 0 | 27.7 nA | 72.9 nA | 134.2 nA | extracted; O |
+| input-referred noise, 1 Hz to 1.5 kHz | <= 50 pA rms | 34.6 pA | 40.2 pA | 48.5 pA | .noise estimate, extracted; O |
+| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 64.4 deg | 68.0 deg | 70.2 deg | extracted; O |
+| conveyor OTA pole over loop crossover, 0 and +-250 nA | >= 8 | 9.6 | 10.8 | 11.0 | extracted; O |
+| integrator phase margin | >= 55 deg | 80.5 deg | 80.8 deg | 81.0 deg | extracted; O |
+| bias start-up, 10 us supply ramp | <= 100 us | 17.7 us | 21.7 us | 29.9 us | extracted; O |
+| tau_D | 20 to 130 ns | 32.2 ns | 55.5 ns | 89.2 ns | extracted; O |
+| power, analog + decimator | <= 35 uW | | 13.38 uW | | extracted and kit cells; O (decimator 2.17 uW, scaled from 10 MHz) |
+| overload recovery after 1.3 FS, to 0.1% FS | <= 16 cycles | | 9 cycles | | extracted; O (the model 8 cycles) |
+| range margin over 6 mismatch samples at slow | >= 0 | 16.4 nA | | | extracted; O (2.86 times the offset sigma of 5.75 nA at slow) |
+| mismatch at tt, 6 samples: gain error, offset sigma | <= 1.5% FS | 0.072% | | 0.246% | extracted; O (offset sigma 6.09 nA) |
+| peak SNDR in 1.5 kHz | >= 62 dB at slow | | 63.2 dB | | model; O (slow) |
+| dynamic range (stretch 66 dB) | | | 61.3 dB | | model; O (slow) |
+| WE ready after the supply ramp starts, from a discharged pad | | 20.6 us | 29.4 us | 38.5 us | powerup; extracted; O |
 
 The worst range margin at slow is 2.86 times the offset sigma there, short
 of the 3 that the design aims at, and is listed in `signoff/pending`.
