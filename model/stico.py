@@ -191,9 +191,10 @@ def run_loop(params, current, seed=1, falling_edge=False):
     highest = p.c_int * (p.reset_level - p.range_low + p.sum_high)
 
     def limit(charge, held):
-        charge = charge + held
-        held = np.maximum(charge - highest, 0.0)
-        return np.maximum(np.minimum(charge, highest), lowest), held
+        """Return the held charge to SUM, hold what is past the top, and drop what is past the bottom, in place."""
+        charge += held
+        np.maximum(charge - highest, 0.0, out=held)
+        np.minimum(np.maximum(charge, lowest, out=charge), highest, out=charge)
 
     follow = 1.0 / (1.0 + 10.0 ** (-p.gain_db / 20.0))
 
@@ -227,7 +228,7 @@ def run_loop(params, current, seed=1, falling_edge=False):
 
         # keep the previous packet until the update edge
         charge += early[n] + level * gain[n] * delay
-        charge, held = limit(charge, held)
+        limit(charge, held)
 
         # add the transition charge at the switch
         if injects:
@@ -240,7 +241,7 @@ def run_loop(params, current, seed=1, falling_edge=False):
         flowing[3, n] = drive[n] + level * gain[n]
         before = flowing[3, n]
         charge += late[n] + level * gain[n] * (PERIOD - delay)
-        charge, held = limit(charge, held)
+        limit(charge, held)
         previous = bit
 
     # find VINT and SUM just before and after the decision and update edges
