@@ -329,6 +329,14 @@ Precharge driven from READY alone never ended
    internal reset 291 ns after RST_N, and WE settled 2.85 mV above VSET
    within the ranges.
 
+Overload clip figure refused for its size
+   In the CI run of revision e764484 the overload bench printed
+   ``model_clip_mv = 1.04``, met against its 60 mV limit, and signoff's
+   figure check refused it as a value that seemed to lack its unit's
+   prefix, which failed ``signoff/stico.toml``. The bench prints it in mV,
+   so its configuration now lists it under ``as_printed``; the limit is
+   unchanged. The next clean-clone run (revision 1aea1d3) met the row.
+
 Stability tables showing the last case
    ``conveyor_stb`` printed its phase margin and pole ratio once for each
    of its three input currents, and ``integrator_stb`` its phase margin
