@@ -428,6 +428,20 @@ OTA pole ratio of 8.28 at slow on the extracted conveyor
    cascode bias line were rerouted away from those nodes, which gives 8.91
    against the row's 8.
 
+Layout fault build stopped by a second layout script
+   A clean-clone CI run of 5d6fb22 failed one fault, ``conveyor_comp_cap``:
+   its build, ``make netlists build/layout/stico_conveyor.gds`` in a copy
+   of the project, ended with Error 1 while ``conveyor_input_pair`` built
+   the same leaf beside it. The kit's PCell library writes each PCell
+   module, preprocessed, to a fixed name in the temporary folder, loads it
+   and deletes it, so two scripts loading the library at once delete each
+   other's files. Six copies of ``layout/stico_conveyor.py`` started
+   together reproduced it (one stopped on '/tmp/pnpMPA_code_pre.py' not
+   found). ``layout/drawing.py`` now loads the library in a temporary
+   folder of its own; eight copies started together all drew, and the four
+   leaves compare equal shape for shape (KLayout's LayoutDiff) with those
+   drawn before.
+
 Model
 -----
 

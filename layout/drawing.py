@@ -1,7 +1,9 @@
 # Stico layout primitives
 
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 sys.path += [
@@ -10,7 +12,18 @@ sys.path += [
 ]
 
 import pya
-import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev PCells
+
+# The kit's PCell library writes each preprocessed PCell module to a fixed
+# name in the temporary folder, loads it and deletes it. Two scripts drawing
+# at once (two layout faults built side by side) then delete each other's
+# files and one stops. Each script loads the library in a folder of its own.
+_shared_tmp = tempfile.tempdir
+tempfile.tempdir = tempfile.mkdtemp(prefix="stico-pcells-")
+try:
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev PCells
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = _shared_tmp
 
 STDCELL_GDS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 
