@@ -154,5 +154,6 @@ echo "vsum_v = $&vsum_v"
 echo "vth_v = $&vth_v"
 echo "vdump_err_mv = $&vdump_err_mv"
 echo "ibias_ua = $&ibias_ua"
+echo "iinta_na = $&na_inta"
 .endc
 .end

@@ -2,6 +2,7 @@
 
 import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -13,6 +14,10 @@ NOISE_MARKER = "noise v(vint) iredox dec 20 1 1.5k 1"
 
 # the current steps of integrator_op's transient copy
 INTEGRATOR_STEP = 320e-9
+
+# The fixed seeds of the comparator's mismatch run. The model takes the
+# comparator offset as 3 sigma about the samples' mean, on the mean's side.
+COMPARATOR_SEEDS = range(1, 9)
 
 # The deck's own integrated noise and the fitted density must agree to this
 # fraction, or the density files were read from the wrong plot.
@@ -133,31 +138,73 @@ def compliance(text):
     return values
 
 
+def set_bias(text, bias):
+    """The integrator deck with VSUM, VTH and the OTA's bias current set to the given values."""
+    for name, value in bias.items():
+        lines = [line for line in text.splitlines() if line.startswith(f".param {name} = ")]
+        if len(lines) != 1:
+            raise RuntimeError(f"the integrator deck has {len(lines)} lines setting {name}")
+        text = text.replace(lines[0], f".param {name} = {value:.6e}")
+    return text
+
+
+def mismatch_header(header, seed):
+    """The corner's header with its MOS models drawn with mismatch, at a fixed seed."""
+    text = Path(header).read_text()
+    text = re.sub(r"^(\.lib \S+/cornerMOS(?:lv|hv)\.lib mos_[a-z]+)$", r"\1_mismatch", text, flags=re.M)
+    if len(re.findall(r"^\.lib \S+/cornerMOS(?:lv|hv)\.lib mos_[a-z]+_mismatch$", text, flags=re.M)) != 2:
+        raise RuntimeError(f"{header} names no low- and high-voltage MOS corner to draw with mismatch")
+    text, seeds = re.subn(r"\bseed=\d+", f"seed={seed}", text)
+    if seeds == 0:
+        text += f".option seed={seed}\n"
+    return text
+
+
+def comparator_offset(offsets):
+    """The model's comparator offset: 3 sigma about the samples' mean, on the mean's side."""
+    mean = float(np.mean(offsets))
+    sigma = float(np.std(offsets, ddof=1))
+    return mean + (3.0 * sigma if mean >= 0.0 else -3.0 * sigma), mean, sigma
+
+
 def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr"):
     """Run the block decks at one corner and return the model's parameters and the figures behind them.
 
     Without noise the noise deck is not run and the model is noiseless, as
     the transient benches are.
     """
+    # the bias first, whose VSUM, VTH and IINTA bias the integrator deck
+    print(f"{label}: bias_op, then the other block decks for the model", flush=True)
+    logs = {}
+    bias_path = folder / "bias_op.sp"
+    bias_path.write_text(runner.block_deck("bias_op.sp", header, netlist))
+    logs["bias_op"], seconds, _ = runner.run_deck(bias_path)
+    print(f"{label}: bias_op took {seconds:.0f} s", flush=True)
+    bias = {name: runner.figure(logs["bias_op"], key)
+            for name, key in (("vsum", "vsum_v"), ("vth", "vth_v"), ("ibias", "iinta_na"))}
+    bias["ibias"] = abs(bias["ibias"]) * 1e-9
+
     decks = {
         "iref": iref_deck(header, netlist, vdd),
         "dac_step": runner.block_deck("dac_step.sp", header, netlist),
         "comparator_tran": runner.block_deck("comparator_tran.sp", header, netlist),
-        "integrator_op": runner.block_deck("integrator_op.sp", header, netlist),
+        "integrator_op": runner.block_deck("integrator_op.sp", header, netlist, lambda text: set_bias(text, bias)),
         "sum_window": runner.block_deck("sum_window.sp", header, netlist),
-        "bias_op": runner.block_deck("bias_op.sp", header, netlist),
         "conveyor_op": runner.block_deck("conveyor_op.sp", header, netlist),
     }
     if noise:
         decks["noise"] = runner.block_deck("noise.sp", header, netlist, add_density_dump)
+    for seed in COMPARATOR_SEEDS:
+        drawn = folder / f"header_mismatch_{seed}.spice"
+        drawn.write_text(mismatch_header(header, seed))
+        decks[f"comparator_offset_{seed}"] = runner.block_deck("comparator_offset.sp", drawn, netlist)
     paths = {}
     for name, text in decks.items():
         paths[name] = folder / f"{name}.sp"
         paths[name].write_text(text)
 
-    # run them, two at a time on one thread each
-    print(f"{label}: {len(paths)} block decks for the model", flush=True)
-    logs = {}
+    # run the others two at a time on one thread each
+    print(f"{label}: {len(paths)} more block decks", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(runner.run_deck, path) for name, path in paths.items()}
         for name, job in jobs.items():
@@ -178,6 +225,12 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr"):
         raise RuntimeError("the comparator bench decided a 1 mV cycle wrongly")
     tau_d = runner.figure(logs["comparator_tran"], "tau_d_ns") * 1e-9
     tresolve = runner.figure(logs["comparator_tran"], "tresolve_ns") * 1e-9
+
+    # the comparator's switching point over the mismatch samples
+    offsets = [runner.figure(logs[f"comparator_offset_{seed}"], "offset_mv") * 1e-3 for seed in COMPARATOR_SEEDS]
+    offset, offset_mean, offset_sigma = comparator_offset(offsets)
+    print(f"{label}: comparator offset over {len(offsets)} mismatch samples: mean {offset_mean * 1e3:+.2f} mV, "
+          f"sigma {offset_sigma * 1e3:.2f} mV; the model takes {offset * 1e3:+.2f} mV", flush=True)
 
     # read the integrator's output swing, where VINT stops with SUM driven
     # 0.3 V past VSUM, and its gain
@@ -209,15 +262,14 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr"):
             if abs(fitted - total) > NOISE_FIT_TOLERANCE * total:
                 raise RuntimeError(f"the {name} density fit misses the deck's integrated noise")
 
-    # The comparator bench proves only that 1 mV decides right, so the
-    # model takes 1 mV of offset. The sink half's whole noise is taken as
-    # noise common to both halves, which bounds the reference's share.
+    # The sink half's whole noise is taken as noise common to both halves,
+    # which bounds the reference's share.
     values = {
         "iref_source": iref_source, "iref_sink": iref_sink, "c_int": c_int,
         "range_low": vint_low - vdd / 2, "range_high": vint_high - vdd / 2, "gain_db": gain_db,
         "sum_low": sum_low, "sum_high": sum_high, "reset_level": reset_level, "input_offset": input_offset,
         "sum_resistance": sum_resistance,
-        "offset": 1e-3, "tau_d": tau_d,
+        "offset": offset, "tau_d": tau_d,
         "charge_rise": float(np.mean(rises)) * 1e-15, "charge_fall": float(np.mean(falls)) * 1e-15,
         "noise_white": white, "noise_flicker": flicker,
         "gain_noise_white": sink_white / iref_sink ** 2, "gain_noise_flicker": sink_flicker / iref_sink ** 2,
@@ -226,5 +278,6 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr"):
         params = stico.Parameters.from_mapping(values)
     except stico.ModelError as error:
         raise RuntimeError(f"bad parameters from the block decks: {error}") from None
-    details = {"rises": rises, "falls": falls, "sources": sources, "sinks": sinks, "tresolve": tresolve}
+    details = {"rises": rises, "falls": falls, "sources": sources, "sinks": sinks, "tresolve": tresolve,
+               "comparator_offsets": offsets}
     return params, values, details

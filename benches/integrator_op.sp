@@ -2,6 +2,8 @@
 
 .param tper = 2.604167u
 .param tclk = 1u
+* VSUM, VTH and the OTA's bias as planned; the model's block decks put
+* in the values that bias_op measures on stico_bias at the same corner
 .param vsum = 0.4
 .param vth = {vdd/2}
 .param ibias = 80n
@@ -266,10 +268,12 @@ alter lservo = 1u
 alter cservo = 1p
 
 * Run gear at first order, which keeps the comparator's latches from
-* flipping between clock edges.
+* flipping between clock edges. Steps of at most 10 ns: with the bias that
+* bias_op measures at tt, 20 ns steps stopped at the clock rise at 21.8 us
+* with a too-small timestep.
 option maxord=1
 save v(sum) v(vint) v(vsumb) i(vddb)
-tran 20n 23.1u
+tran 20n 23.1u 0 10n
 let tend = time[length(time)-1]
 if tend lt 23u
   echo "transient stopped at $&tend s"

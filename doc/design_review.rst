@@ -314,9 +314,11 @@ Review of the landed channel
      - The SUM window comes from ``sum_window``, the reset level from
        ``bias_op`` (VSUM less VTH), the conveyor offset from
        ``conveyor_op`` and the dynamic resistance from ``integrator_op``.
-       The comparator offset is still the 1 mV that ``comparator_tran``
-       proves, and ``integrator_op`` is still biased by ideal sources.
-       Both are listed in ``signoff/pending``.
+       The comparator offset is 3 sigma about the mean of eight fixed-seed
+       mismatch samples of ``comparator_offset`` (a bisection of the
+       switching point), and ``integrator_op`` takes its VSUM, VTH and
+       bias current from what ``bias_op`` measures on ``stico_bias`` at
+       the same corner.
      - ``sndr`` and ``channel`` print every parameter with its bench.
    * - 24
      - Power-up was undefined: no bench ramps the supply and then releases

@@ -462,6 +462,29 @@ SUM excursion of the model 50 mV short
    the SUM excursions of ``integrator_op`` under its 320 nA steps, and its
    SUM ends now agree within 6.4 mV.
 
+Integrator deck stopped with the bias measured on stico_bias
+   With VSUM, VTH and the OTA's bias current set to what ``bias_op``
+   measures at tt (0.40036 V, 0.6 V, 81.1 nA) instead of 0.4 V and 80 nA,
+   the transient copy of ``integrator_op`` stopped at 21.83 us, a clock
+   rise, with a too-small timestep at ``vsumb`` (a victim node). The same
+   deck with its steps held to at most 10 ns, or 5 ns, ran to the end at tt
+   and gave the same figures with either (49.4 dB at the edges, VINT from
+   0.0083 to 1.1879 V). The deck now holds its steps to 10 ns, which costs
+   it about 100 to 250 s more a run.
+
+Comparator offset search stopped on mismatch samples
+   The first ``comparator_offset`` ran each decision to 2.4 us with 20 ns
+   steps. On tt mismatch sample 2 the kit's clock buffer stopped ngspice at
+   the clock rise (node ``clk_mid``, too-small timestep); with 5 ns steps
+   sample 6 stopped at the clock fall at 2.30 us, after D is read, and at
+   fast sample 7 stopped at the rise (``xclkbuf2.net1``). Each run now ends
+   at 2.27 us, before the fall, and a source with breakpoints every 0.5 ns
+   from 2 ns before to 18 ns after the rise keeps the steps short while the
+   buffers switch. The eight samples at tt, slow and fast then ran to the
+   end, 24 of 24. Against the decks without the breakpoints, the tt
+   offsets were the same, and one at slow and two at fast moved by one
+   step of the search (0.23 mV).
+
 Conveyor offset taken with the wrong weight
    The conveyor's zero-input offset from ``conveyor_op`` is -0.30 nA at tt,
    while the channel's zero-input estimate is +0.35 nA, so adding it moved

@@ -79,6 +79,8 @@ benches at that corner. The figures come from these runs:
 |---|---|
 | O | `.ci/run` on a clean clone of revision e764484 with an empty HOME, 5897 s on eight cores. The four leaf configurations gave SIGNOFF PASS; `signoff/stico.toml` gave SIGNOFF FAIL on one item (see below) |
 | P | `.ci/run` on a clean clone of revision 1aea1d3 with an empty HOME, 5662 s on eight cores. All five configurations in `signoff/` gave SIGNOFF PASS; every row of `signoff/stico.toml` was met and all four planted faults of the channel were caught. Its figures equal run O's, and its pole ratios are the worst case of each corner |
+| R | `benches/comparator_offset.sp` alone on the eight fixed-seed mismatch headers and the extracted netlists that the channel bench wrote at tt, slow and fast, 24 ngspice runs, all ended |
+| S | `signoff sim signoff/stico.toml channel` at tt, slow and fast, every leaf extracted, on the changes that bring the comparator's mismatch run and the integrator deck's measured bias; tt and slow ran before the comparator deck got its breakpoint source, fast after. The same changes ran `overload` at tt: recovery in 9 cycles, the model 1 cycle off, and VINT at the clip 1.02 mV off |
 | L | `benches/channel.py --steps 0,113,-187 --cycles 32 --settle 8` with the model, at tt and slow on revision 3745a6c, inputs that the benches do not use |
 | A | `.ci/run` on a clean clone of revision 0b7a0ad, when only the core was drawn; its +200 nA step at tt is the waveform plot below, and its slow corner's parameters drew the SNDR plots |
 
@@ -280,7 +282,11 @@ gives.
 `benches/blocks.py` runs the block decks below at the bench's corner, one
 ngspice process each on one thread, for the `sndr`, `channel`,
 `channel_fast_low_vdd` and `overload` benches, and `sndr` prints every
-parameter that it takes. The slow column is from run O.
+parameter that it takes. The slow column is from run O, except the rows
+marked R and S (runs below). Run R gave a comparator offset of -12.54 mV
+at tt (mean -0.35 mV, sigma 4.06 mV) and -14.29 mV at fast (mean
+-0.44 mV, sigma 4.62 mV); run S gave the integrator 49.4 dB at tt and
+46.7 dB at fast.
 
 | parameter | taken from | slow corner (O) |
 |---|---|---|
@@ -288,8 +294,8 @@ parameter that it takes. The slow column is from run O.
 | C_INT | the same deck | 4.416 pF |
 | transition charge at a D rise and a D fall | `dac_step`, five edges each | +1.429 and -1.096 fC |
 | tau_D | `comparator_tran` | 88.72 ns (3.4% of T) |
-| comparator offset | `comparator_tran` decides 1 mV correctly, so 1 mV is taken | 1.0 mV |
-| VINT range about VTH and DC gain | `integrator_op`, where VINT stops with SUM driven 0.3 V past VSUM; the gain at VTH and 0.30 V either side | -0.535 to +0.533 V, 52.1 dB |
+| comparator offset | `comparator_offset`, a bisection to 0.25 mV of the switching point, on eight fixed-seed mismatch samples; 3 sigma about their mean, on the mean's side | -10.43 mV (mean -0.03 mV, sigma 3.47 mV; run R) |
+| VINT range about VTH and DC gain | `integrator_op`, biased with the VSUM, VTH and IINTA that `bias_op` measures on `stico_bias`, where VINT stops with SUM driven 0.3 V past VSUM; the gain at VTH and 0.30 V either side | -0.536 to +0.534 V, 52.3 dB (run S) |
 | dynamic resistance of SUM | `integrator_op`, SUM's excursion under its 320 nA steps | 75.0 kOhm |
 | SUM window about VSUM | `sum_window`, where the current into SUM moves by 1% of 320 nA, with the conveyor and the DAC in place | -0.104 to +0.391 V |
 | reset level, VSUM less VTH | `bias_op` | -0.171 V |
