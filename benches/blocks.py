@@ -15,8 +15,9 @@ NOISE_MARKER = "noise v(vint) iredox dec 20 1 1.5k 1"
 # the current steps of integrator_op's transient copy
 INTEGRATOR_STEP = 320e-9
 
-# The fixed seeds of the comparator's mismatch run. The model takes the
-# comparator offset as 3 sigma about the samples' mean, on the mean's side.
+# The fixed seeds of the comparator's mismatch run. A model that stands for
+# a chip takes the comparator offset as 3 sigma about the samples' mean, on
+# the mean's side.
 COMPARATOR_SEEDS = range(1, 9)
 
 # The deck's own integrated noise and the fitted density must agree to this
@@ -167,11 +168,14 @@ def comparator_offset(offsets):
     return mean + (3.0 * sigma if mean >= 0.0 else -3.0 * sigma), mean, sigma
 
 
-def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr"):
+def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr", spread=True):
     """Run the block decks at one corner and return the model's parameters and the figures behind them.
 
     Without noise the noise deck is not run and the model is noiseless, as
-    the transient benches are.
+    the transient benches are. With spread the comparator offset is the
+    3-sigma of the mismatch run, for a model that stands for a chip; without
+    it the offset is the nominal comparator's, for a model compared with a
+    transistor run that has no mismatch.
     """
     # the bias first, whose VSUM, VTH and IINTA bias the integrator deck
     print(f"{label}: bias_op, then the other block decks for the model", flush=True)
@@ -194,10 +198,13 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr"):
     }
     if noise:
         decks["noise"] = runner.block_deck("noise.sp", header, netlist, add_density_dump)
-    for seed in COMPARATOR_SEEDS:
-        drawn = folder / f"header_mismatch_{seed}.spice"
-        drawn.write_text(mismatch_header(header, seed))
-        decks[f"comparator_offset_{seed}"] = runner.block_deck("comparator_offset.sp", drawn, netlist)
+    if spread:
+        for seed in COMPARATOR_SEEDS:
+            drawn = folder / f"header_mismatch_{seed}.spice"
+            drawn.write_text(mismatch_header(header, seed))
+            decks[f"comparator_offset_{seed}"] = runner.block_deck("comparator_offset.sp", drawn, netlist)
+    else:
+        decks["comparator_offset"] = runner.block_deck("comparator_offset.sp", header, netlist)
     paths = {}
     for name, text in decks.items():
         paths[name] = folder / f"{name}.sp"
@@ -226,11 +233,17 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr"):
     tau_d = runner.figure(logs["comparator_tran"], "tau_d_ns") * 1e-9
     tresolve = runner.figure(logs["comparator_tran"], "tresolve_ns") * 1e-9
 
-    # the comparator's switching point over the mismatch samples
-    offsets = [runner.figure(logs[f"comparator_offset_{seed}"], "offset_mv") * 1e-3 for seed in COMPARATOR_SEEDS]
-    offset, offset_mean, offset_sigma = comparator_offset(offsets)
-    print(f"{label}: comparator offset over {len(offsets)} mismatch samples: mean {offset_mean * 1e3:+.2f} mV, "
-          f"sigma {offset_sigma * 1e3:.2f} mV; the model takes {offset * 1e3:+.2f} mV", flush=True)
+    # the comparator's switching point, over the mismatch samples or nominal
+    if spread:
+        offsets = [runner.figure(logs[f"comparator_offset_{seed}"], "offset_mv") * 1e-3
+                   for seed in COMPARATOR_SEEDS]
+        offset, offset_mean, offset_sigma = comparator_offset(offsets)
+        print(f"{label}: comparator offset over {len(offsets)} mismatch samples: mean {offset_mean * 1e3:+.2f} mV, "
+              f"sigma {offset_sigma * 1e3:.2f} mV; the model takes {offset * 1e3:+.2f} mV", flush=True)
+    else:
+        offsets = [runner.figure(logs["comparator_offset"], "offset_mv") * 1e-3]
+        offset = offsets[0]
+        print(f"{label}: nominal comparator offset {offset * 1e3:+.2f} mV, which the model takes", flush=True)
 
     # read the integrator's output swing, where VINT stops with SUM driven
     # 0.3 V past VSUM, and its gain

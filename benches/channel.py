@@ -211,7 +211,7 @@ def main():
             block_job = pool.submit(runner.run_deck, iref_deck)
         else:
             block_job = pool.submit(blocks.model_parameters, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd,
-                                    folder, False, "channel")
+                                    folder, noise=False, label="channel", spread=False)
         step_jobs = [(value, pool.submit(runner.run_deck, deck)) for value, deck in decks]
         try:
             block = block_job.result()

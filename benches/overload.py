@@ -79,7 +79,7 @@ def main():
         model_folder.mkdir(exist_ok=True)
         with ThreadPoolExecutor(max_workers=len(levels) + 1) as pool:
             block_job = pool.submit(blocks.model_parameters, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd,
-                                    model_folder, False, "overload")
+                                    model_folder, noise=False, label="overload", spread=False)
             iref_deck = folder / "iref.sp"
             iref_deck.write_text(blocks.iref_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd))
             iref_log, _, _ = runner.run_deck(iref_deck)

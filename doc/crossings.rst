@@ -152,17 +152,26 @@ for that crossing under finding 4 of the Design review.
 Channel at the crossings
 ------------------------
 
-The channel was not rerun on the extracted leaves. Its last run at a
-crossing is from an older revision, recorded with revision efce16f, on the
-extracted core with the bias, conveyor and comparator from their
-schematics.
-
 The channel at VSET = 0.75 V at ss, -20 C with bcs passives (``python3
 benches/crossings.py --only ss_cold_bcs --benches "" --channel``, 64
-cycles at 0 and +-250 nA, on the extracted core) ran every step to the
-end in at most 744 s. Its gain error was 0.13% FS, the WE shift 0.013 mV,
-Iref 374.8 nA, the offset 0.21 nA, the range margin 124.3 nA, SUM less
-VSUM -46.5 to +42.6 mV and tau_D 45.9 ns.
+cycles after 16 at 0 and +-250 nA) ran on revision ef9d2e7 with every leaf
+extracted (bias, conveyor, core, comparator). Every step ran to the end,
+the longest in 1227 s, 4387 CPU-s in all. Its gain error was 0.117% FS,
+the WE shift 0.014 mV, Iref 374.8 nA, the offset 0.15 nA, the range margin
+124.4 nA, SUM less VSUM -46.0 to +49.7 mV and tau_D 47.6 ns.
+
+The model, with its parameters from the block decks at that crossing,
+came within 0.188% FS of every step's mean current, with the same ones
+density, SUM's ends within 5.8 mV and the delay within 0.9 ns. VINT's
+swing missed: at +250 nA the model's swing was 68.0 mV short of the
+transistors' (0.511 against 0.579 V), over the 60 mV that
+``model_vint_swing`` holds at the CI corners; it is listed in
+``signoff/pending``. That revision's model took the comparator offset as
+the 3-sigma of the mismatch run, -10.43 mV, which also moved the -250 nA
+swing 95.6 mV off. The same recorded steps (``steps.json`` of the run)
+with the nominal comparator's switching point, -0.12 mV, which the
+channel's model now takes, give 30.8 mV at -250 nA and the same 68.0 mV
+at +250 nA (model only, not a rerun of the transistors).
 
 Schematic figures of revision c369a46
 -------------------------------------

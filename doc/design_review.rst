@@ -314,11 +314,14 @@ Review of the landed channel
      - The SUM window comes from ``sum_window``, the reset level from
        ``bias_op`` (VSUM less VTH), the conveyor offset from
        ``conveyor_op`` and the dynamic resistance from ``integrator_op``.
-       The comparator offset is 3 sigma about the mean of eight fixed-seed
-       mismatch samples of ``comparator_offset`` (a bisection of the
-       switching point), and ``integrator_op`` takes its VSUM, VTH and
-       bias current from what ``bias_op`` measures on ``stico_bias`` at
-       the same corner.
+       The comparator offset comes from ``comparator_offset`` (a bisection
+       of the switching point): for ``sndr``, 3 sigma about the mean of
+       eight fixed-seed mismatch samples; for the benches that compare the
+       model with a transistor run without mismatch, the nominal
+       comparator's, since a 3-sigma offset there moved the model's VINT
+       swing at the ss, -20 C crossing (``doc/crossings.rst``).
+       ``integrator_op`` takes its VSUM, VTH and bias current from what
+       ``bias_op`` measures on ``stico_bias`` at the same corner.
      - ``sndr`` and ``channel`` print every parameter with its bench.
    * - 24
      - Power-up was undefined: no bench ramps the supply and then releases

@@ -485,6 +485,18 @@ Comparator offset search stopped on mismatch samples
    offsets were the same, and one at slow and two at fast moved by one
    step of the search (0.23 mV).
 
+A chip's comparator offset in a model compared with a nominal run
+   With the comparator offset taken as the 3-sigma of the mismatch run
+   (-10.43 mV) in every model, the channel at ss, -20 C, 1.08 V with bcs
+   passives had the model's VINT swing 95.6 mV off the transistors' at
+   -250 nA. The transistor run has no mismatch, so its comparator switches
+   at -0.12 mV; the loop's pattern at -250 nA shifted with the threshold.
+   The same recorded steps with the nominal offset give 30.8 mV there. The
+   benches that compare the model with transistor runs now take the
+   nominal comparator's switching point, and ``sndr``, whose model stands
+   for a chip, keeps the 3-sigma. The +250 nA swing at that crossing,
+   68.0 mV short with either offset, is listed in ``signoff/pending``.
+
 Conveyor offset taken with the wrong weight
    The conveyor's zero-input offset from ``conveyor_op`` is -0.30 nA at tt,
    while the channel's zero-input estimate is +0.35 nA, so adding it moved

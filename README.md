@@ -79,8 +79,8 @@ benches at that corner. The figures come from these runs:
 |---|---|
 | O | `.ci/run` on a clean clone of revision e764484 with an empty HOME, 5897 s on eight cores. The four leaf configurations gave SIGNOFF PASS; `signoff/stico.toml` gave SIGNOFF FAIL on one item (see below) |
 | P | `.ci/run` on a clean clone of revision 1aea1d3 with an empty HOME, 5662 s on eight cores. All five configurations in `signoff/` gave SIGNOFF PASS; every row of `signoff/stico.toml` was met and all four planted faults of the channel were caught. Its figures equal run O's, and its pole ratios are the worst case of each corner |
-| R | `benches/comparator_offset.sp` alone on the eight fixed-seed mismatch headers and the extracted netlists that the channel bench wrote at tt, slow and fast, 24 ngspice runs, all ended |
-| S | `signoff sim signoff/stico.toml channel` at tt, slow and fast, every leaf extracted, on the changes that bring the comparator's mismatch run and the integrator deck's measured bias; tt and slow ran before the comparator deck got its breakpoint source, fast after. The same changes ran `overload` at tt: recovery in 9 cycles, the model 1 cycle off, and VINT at the clip 1.02 mV off |
+| R | `benches/comparator_offset.sp` alone on the eight fixed-seed mismatch headers and the extracted netlists that the channel bench wrote at tt, slow and fast, 24 ngspice runs, all ended, and once on the nominal tt header |
+| S | `signoff sim signoff/stico.toml channel` at tt, slow and fast, every leaf extracted, on the changes that bring the comparator's mismatch run and the integrator deck's measured bias, when every model still took the 3-sigma comparator offset; tt and slow ran before the comparator deck got its breakpoint source, fast after. The same changes ran `overload` at tt: recovery in 9 cycles, the model 1 cycle off, and VINT at the clip 1.02 mV off |
 | L | `benches/channel.py --steps 0,113,-187 --cycles 32 --settle 8` with the model, at tt and slow on revision 3745a6c, inputs that the benches do not use |
 | A | `.ci/run` on a clean clone of revision 0b7a0ad, when only the core was drawn; its +200 nA step at tt is the waveform plot below, and its slow corner's parameters drew the SNDR plots |
 
@@ -294,7 +294,7 @@ at tt (mean -0.35 mV, sigma 4.06 mV) and -14.29 mV at fast (mean
 | C_INT | the same deck | 4.416 pF |
 | transition charge at a D rise and a D fall | `dac_step`, five edges each | +1.429 and -1.096 fC |
 | tau_D | `comparator_tran` | 88.72 ns (3.4% of T) |
-| comparator offset | `comparator_offset`, a bisection to 0.25 mV of the switching point, on eight fixed-seed mismatch samples; 3 sigma about their mean, on the mean's side | -10.43 mV (mean -0.03 mV, sigma 3.47 mV; run R) |
+| comparator offset | `comparator_offset`, a bisection to 0.25 mV of the switching point. For `sndr`, whose model stands for a chip, on eight fixed-seed mismatch samples, 3 sigma about their mean on the mean's side; for `channel`, `channel_fast_low_vdd` and `overload`, whose model is compared with transistor runs without mismatch, on the nominal comparator | -10.43 mV (mean -0.03 mV, sigma 3.47 mV; run R); nominal at tt -0.12 mV (run R) |
 | VINT range about VTH and DC gain | `integrator_op`, biased with the VSUM, VTH and IINTA that `bias_op` measures on `stico_bias`, where VINT stops with SUM driven 0.3 V past VSUM; the gain at VTH and 0.30 V either side | -0.536 to +0.534 V, 52.3 dB (run S) |
 | dynamic resistance of SUM | `integrator_op`, SUM's excursion under its 320 nA steps | 75.0 kOhm |
 | SUM window about VSUM | `sum_window`, where the current into SUM moves by 1% of 320 nA, with the conveyor and the DAC in place | -0.104 to +0.391 V |
