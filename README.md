@@ -79,6 +79,7 @@ benches at that corner. The figures come from these runs:
 |---|---|
 | O | `.ci/run` on a clean clone of revision e764484 with an empty HOME, 5897 s on eight cores. The four leaf configurations gave SIGNOFF PASS; `signoff/stico.toml` gave SIGNOFF FAIL on one item (see below) |
 | P | `.ci/run` on a clean clone of revision 1aea1d3 with an empty HOME, 5662 s on eight cores. All five configurations in `signoff/` gave SIGNOFF PASS; every row of `signoff/stico.toml` was met and all four planted faults of the channel were caught. Its figures equal run O's, and its pole ratios are the worst case of each corner |
+| Q | `.ci/run` on a clean clone of revision abfeab2 with an empty HOME, 5663 s on eight cores. All five configurations in `signoff/` gave SIGNOFF PASS; every row of `signoff/stico.toml` was met and all four planted faults of the channel were caught. The model rows: 0.176/0.233/0.270% FS and VINT swing 10.7/39.0/26.3 mV at tt/slow/fast, 0.171% FS at ff, 85 C, 1.08 V; peak SNDR 63.0 dB and dynamic range 61.8 dB at slow on the model with the 3-sigma comparator offset |
 | R | `benches/comparator_offset.sp` alone on the eight fixed-seed mismatch headers and the extracted netlists that the channel bench wrote at tt, slow and fast, 24 ngspice runs, all ended, and once on the nominal tt header |
 | S | `signoff sim signoff/stico.toml channel` at tt, slow and fast, every leaf extracted, on the changes that bring the comparator's mismatch run and the integrator deck's measured bias, when every model still took the 3-sigma comparator offset; tt and slow ran before the comparator deck got its breakpoint source, fast after. The same changes ran `overload` at tt: recovery in 9 cycles, the model 1 cycle off, and VINT at the clip 1.02 mV off |
 | L | `benches/channel.py --steps 0,113,-187 --cycles 32 --settle 8` with the model, at tt and slow on revision 3745a6c, inputs that the benches do not use |
@@ -128,7 +129,10 @@ benches 1,635 and 1,689, overload 2,604, power 898 and sndr 1,036. The
 `integrator_op` block deck inside them ran 525 to 769 s (wall time on the
 loaded machine); the deck benches such as `powerup` print no CPU time.
 Run O took 5897 s in all, far above the 30-minute aim and inside
-the 120-minute limit; run P took 5662 s.
+the 120-minute limit; run P took 5662 s, and run Q, the last, 5663 s. In
+run Q the channel took 5,326, 5,302 and 5,186 CPU-s (tt, slow, fast),
+channel_fast_low_vdd 2,282, overload 2,243, power 920 and sndr 963, and
+the `integrator_op` deck, now held to 10 ns steps, 494 to 657 s.
 
 The noise rose with the extracted leaves (36.3, 29.7 and 45.6 pA at tt,
 slow and fast with only the core extracted), so the 30 pA stretch is now
