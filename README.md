@@ -93,8 +93,8 @@ benches at that corner. The figures come from these runs:
 | model ones density, VINT swing, SUM ends, delay | 0.0625, 60 mV, 15 mV, 10 ns | 0.000, 10.2 mV, 7.2 mV, 0.21 ns (O) | 0.031, 35.1 mV, 12.6 mV, 0.54 ns (O) | 0.031, 35.9 mV, 7.4 mV, 0.18 ns (O) | channel |
 | ff, 85 C, 1.08 V: gain error and model | <= 1.5%, <= 0.5% FS | | | 0.172%, 0.171% (O) | channel_fast_low_vdd |
 | range margin over 6 mismatch samples | >= 0 | 60.9 nA (O) | 16.4 nA, 2.86 offset sigma (O) | | mismatch, mismatch_margin |
-| peak SNDR in 1.5 kHz, model | >= 62 dB (slow) | | 63.2 dB (O) | | sndr |
-| dynamic range, model (stretch) | >= 66 dB (slow) | | 61.3 dB, missed (O) | | sndr |
+| peak SNDR in 1.5 kHz, model | >= 62 dB (slow) | | 63.0 dB (Q) | | sndr |
+| dynamic range, model (stretch) | >= 66 dB (slow) | | 61.8 dB, missed (Q) | | sndr |
 | conveyor phase margin, 0 and +-250 nA | >= 55 deg | 68.0 deg (O) | 64.4 deg (O) | 70.2 deg (O) | conveyor_stb |
 | conveyor OTA pole over loop crossover | >= 8 | 10.8 (O) | 9.6 (O) | 11.0 (O) | conveyor_stb |
 | integrator phase margin, operation and reset | >= 55 deg | 80.8 deg (O) | 80.5 deg (O) | 81.0 deg (O) | integrator_stb |
@@ -336,7 +336,7 @@ falling-edge variant at least 3 dB below in peak SNDR.
 At low amplitude the loop's own idle patterns set the floor. The ideal
 loop at the slow corner's Iref and tau_D reaches only 15 dB at -40 dBFS,
 and its dynamic range by the same extrapolation is 57.1 dB, while run O
-gives 61.3 dB with the block parameters, whose small DC terms (the 0.8 nA
+gives 61.3 dB and run Q 61.8 dB with the block parameters, whose small DC terms (the 0.8 nA
 between the DAC halves, the net transition charge and the conveyor
 offset) break up the idle patterns. The 66 dB stretch is out of reach of
 this loop as it stands.

@@ -83,7 +83,7 @@ block simulations at that corner; *logic* for the decimator in Icarus;
 *flow* for the OpenROAD flow. The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case
 passives). The runs are those of the README's results: O is the clean-clone
-CI run of revision e764484, and L the channel with the model on inputs 0,
+CI run of revision e764484, Q that of revision abfeab2, and L the channel with the model on inputs 0,
 +113 and -187 nA that the benches do not use; the curves below are from
 run A, the clean-clone CI run of revision 0b7a0ad, when only the core was
 drawn. Typical is tt; minimum and
@@ -107,8 +107,8 @@ maximum are taken over tt, slow and fast.
 | overload recovery after 1.3 FS, to 0.1% FS | <= 16 cycles | | 9 cycles | | extracted; O (the model 8 cycles) |
 | range margin over 6 mismatch samples at slow | >= 0 | 16.4 nA | | | extracted; O (2.86 times the offset sigma of 5.75 nA at slow) |
 | mismatch at tt, 6 samples: gain error, offset sigma | <= 1.5% FS | 0.072% | | 0.246% | extracted; O (offset sigma 6.09 nA) |
-| peak SNDR in 1.5 kHz | >= 62 dB at slow | | 63.2 dB | | model; O (slow) |
-| dynamic range (stretch 66 dB) | | | 61.3 dB | | model; O (slow) |
+| peak SNDR in 1.5 kHz | >= 62 dB at slow | | 63.0 dB | | model; Q (slow), with the 3-sigma comparator offset |
+| dynamic range (stretch 66 dB) | | | 61.8 dB | | model; Q (slow) |
 | WE ready after the supply ramp starts, from a discharged pad | | 20.6 us | 29.4 us | 38.5 us | powerup; extracted; O |
 
 The worst range margin at slow is 2.86 times the offset sigma there, short
