@@ -241,8 +241,7 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr", spr
         print(f"{label}: comparator offset over {len(offsets)} mismatch samples: mean {offset_mean * 1e3:+.2f} mV, "
               f"sigma {offset_sigma * 1e3:.2f} mV; the model takes {offset * 1e3:+.2f} mV", flush=True)
     else:
-        offsets = [runner.figure(logs["comparator_offset"], "offset_mv") * 1e-3]
-        offset = offsets[0]
+        offset = runner.figure(logs["comparator_offset"], "offset_mv") * 1e-3
         print(f"{label}: nominal comparator offset {offset * 1e3:+.2f} mV, which the model takes", flush=True)
 
     # read the integrator's output swing, where VINT stops with SUM driven
@@ -291,6 +290,5 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr", spr
         params = stico.Parameters.from_mapping(values)
     except stico.ModelError as error:
         raise RuntimeError(f"bad parameters from the block decks: {error}") from None
-    details = {"rises": rises, "falls": falls, "sources": sources, "sinks": sinks, "tresolve": tresolve,
-               "comparator_offsets": offsets}
+    details = {"rises": rises, "falls": falls, "sources": sources, "sinks": sinks, "tresolve": tresolve}
     return params, values, details

@@ -70,32 +70,8 @@ let step = 0
 let dval = -1
 let lo = -30e-3
 let hi = 30e-3
-let ends = 0
 let trials = 0
 let offset_mv = 0
-
-* both ends of the search first: 30 mV below VTH decides 1, above it 0
-while ends lt 2
-  if ends eq 0
-    let step = lo
-  else
-    let step = hi
-  end
-  alterparam vstep = $&step
-  reset
-  tran 20n 2.27u 0 5n
-  let dval = -1
-  meas tran dval find v(d) at=$&tsample > /dev/null
-  if dval lt -0.5
-    echo "comparator_offset: D not measured"
-    quit 1
-  end
-  if (ends eq 0 and dval lt vh) or (ends eq 1 and dval gt vh)
-    echo "comparator_offset: the switching point lies outside 30 mV of VTH"
-    quit 1
-  end
-  let ends = ends + 1
-end
 
 * bisect down to 0.25 mV
 while hi - lo gt 0.25e-3
@@ -115,6 +91,12 @@ while hi - lo gt 0.25e-3
     let hi = step
   end
   let trials = trials + 1
+end
+
+* a search that never moved one end found no switching point inside it
+if lo le -30e-3 or hi ge 30e-3
+  echo "comparator_offset: the switching point lies outside 30 mV of VTH"
+  quit 1
 end
 
 let offset_mv = 1e3*(lo + hi)/2
