@@ -375,3 +375,9 @@ Review of the landed channel
        and the swing SUM takes a growing share of VINT's excursion, which
        the model leaves out.
      - ``channel_fast_low_vdd`` (finding 21).
+   * - 33
+     - READY has no power-on state and can come up set, so an early RST_N
+       release starts the loop with WE away from VSET.
+     - moderate
+     - None. The datasheet asks for RST_N low for 100 us.
+     - Not covered. ``powerup`` releases at 100 us.

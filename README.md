@@ -47,7 +47,10 @@ which would take about 250 us from a discharged pad at slow. A latch in the
 conveyor sets READY once the OTA output leaves its rail, which happens when
 WE has reached VSET. READY opens the switch, and the core and the
 comparator leave reset only when RST_N and READY are both high
-(`rst_core_n`, a kit AND gate in the channel netlist). The `powerup` bench
+(`rst_core_n`, a kit AND gate in the channel netlist). The latch has no
+power-on state and can come up set with the supply, so until the first
+precharge clears it an early release of RST_N starts the loop with WE away
+from VSET. The `powerup` bench
 starts from a DC point at VDD = 0, ramps VDD in 10 us with RST_N low,
 brings VSET up, releases RST_N at 100 us and runs 32 cycles more. Hold
 RST_N low for at least 100 us after VDD reaches 1.08 V, with VSET valid.

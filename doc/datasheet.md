@@ -50,13 +50,14 @@ While RST_N is low the integrator capacitor is shorted, both DAC halves
 flow into VDUMP, the decimator is cleared, and a switch in the conveyor
 charges the cell from VSET until the conveyor's amplifier leaves its rail,
 which sets its READY latch. The loop leaves reset only when RST_N is high
-and READY is set, so an early release cannot start the loop with WE away
-from VSET. From a discharged pad WE was ready 20.6 to 38.5 us after the
-supply ramp began in the `powerup` bench (every leaf extracted, run O),
-so 100 us leaves a margin of more than two. VSET
-supplies the cell's charge in reset, up to about 85 pC with peaks of about
-35 uA, so it sags by up to 0.1 V through a 10 kOhm source and recovers
-before the release.
+and READY is set. READY can come up set with the supply, and it guards the
+release only after the first precharge has cleared it, so an early release
+can start the loop with WE away from VSET. From a discharged pad WE was
+ready 20.6 to 38.5 us after VDD reached 1.08 V in the `powerup` bench
+(every leaf extracted, run O), so 100 us leaves a margin of more than two.
+VSET supplies the cell's charge in reset, up to about 85 pC with peaks of
+about 35 uA, so it sags by more than 0.1 V through a 10 kOhm source at
+those peaks, and recovers before the release.
 
 After RST_N rises, the first VALID strobe comes two frames (256 cycles)
 later, and every word after it is a full sinc2 word. The mean input over a
@@ -109,7 +110,7 @@ maximum are taken over tt, slow and fast.
 | mismatch at tt, 6 samples: gain error, offset sigma | <= 1.5% FS | 0.072% | | 0.246% | extracted; O (offset sigma 6.09 nA) |
 | peak SNDR in 1.5 kHz | >= 62 dB at slow | | 63.0 dB | | model; Q (slow), with the 3-sigma comparator offset |
 | dynamic range (stretch 66 dB) | | | 61.8 dB | | model; Q (slow) |
-| WE ready after the supply ramp starts, from a discharged pad | | 20.6 us | 29.4 us | 38.5 us | powerup; extracted; O |
+| WE ready after VDD reaches 1.08 V, from a discharged pad | | 20.6 us | 29.4 us | 38.5 us | powerup; extracted; O |
 
 The worst range margin at slow is 2.86 times the offset sigma there, short
 of the 3 that the design aims at, and is listed in `signoff/pending`.
