@@ -1,4 +1,4 @@
-Stico conveyor loop gain by Tian's method at 0 and +-250 nA
+Stico conveyor loop gain by Tian's method at 0 and +-250 nA, VSET 0.75 to 0.85 V
 
 * supplies
 vdd vdd 0 {vdd}
@@ -36,10 +36,12 @@ itian 0 pass_gate dc 0 ac 0
 .control
 set num_threads=1
 
-* the worst phase margin and pole ratio over the currents are the figures
+* the worst phase margin and pole ratio over VSET and the currents are the figures
 let pm_worst = 1000
 let ratio_worst = 1e12
 
+foreach vset 0.75 0.8 0.85
+alter vsetsrc dc = $vset
 foreach current 0 250e-9 -250e-9
   alter iredox dc = $current
 
@@ -52,27 +54,27 @@ foreach current 0 250e-9 -250e-9
   * moves by about I/gm, and it must stay inside its compliance window
   let sum_off = v(sum) - v(vsum)
   let sum_offset_mv = sum_off * 1e3
-  echo "conveyor_stb at $current A: SUM is $&sum_offset_mv mV from VSUM"
+  echo "conveyor_stb at $vset V, $current A: SUM is $&sum_offset_mv mV from VSUM"
   if $current = 0
     if abs(sum_off) > 5e-3
-      echo "conveyor_stb at 0 A: SUM is more than 5 mV from VSUM, no figure"
+      echo "conveyor_stb at $vset V, 0 A: SUM is more than 5 mV from VSUM, no figure"
       quit 1
     end
   end
   if sum_off < -0.1 or sum_off > 0.2
-    echo "conveyor_stb at $current A: SUM is outside its compliance window, no figure"
+    echo "conveyor_stb at $vset V, $current A: SUM is outside its compliance window, no figure"
     quit 1
   end
   if abs(v(vint) - v(vth)) > 0.3
-    echo "conveyor_stb at $current A: VINT is more than 0.30 V from VTH, no figure"
+    echo "conveyor_stb at $vset V, $current A: VINT is more than 0.30 V from VTH, no figure"
     quit 1
   end
   if lock > 5e-3
-    echo "conveyor_stb at $current A: WE is more than 5 mV from VSET, no figure"
+    echo "conveyor_stb at $vset V, $current A: WE is more than 5 mV from VSET, no figure"
     quit 1
   end
   if swing < 0.1 or swing > v(vdd) - 0.1
-    echo "conveyor_stb at $current A: pass gate is at a rail, no figure"
+    echo "conveyor_stb at $vset V, $current A: pass gate is at a rail, no figure"
     quit 1
   end
 
@@ -103,7 +105,7 @@ foreach current 0 250e-9 -250e-9
   let ugf = -1
   meas ac ugf when loop_db=0 fall=1 > /dev/null
   if ugf < 0
-    echo "conveyor_stb at $current A: loop gain never crosses 0 dB, no figure"
+    echo "conveyor_stb at $vset V, $current A: loop gain never crosses 0 dB, no figure"
     quit 1
   end
   let phase_at_ugf = 0
@@ -114,7 +116,7 @@ foreach current 0 250e-9 -250e-9
   let above = real(frequency) gt 2 * ugf
   let rest_db = vecmax(loop_db * above - 300 * (1 - above))
   if rest_db > 0
-    echo "conveyor_stb at $current A: loop gain comes back above 0 dB, no figure"
+    echo "conveyor_stb at $vset V, $current A: loop gain comes back above 0 dB, no figure"
     quit 1
   end
 
@@ -127,7 +129,7 @@ foreach current 0 250e-9 -250e-9
   let gbw = 10^(ota_1m / 20)
   let dc_loop = 0
   meas ac dc_loop find loop_db at=10 > /dev/null
-  echo "conveyor_stb at $current A: loop gain $&dc_loop dB at 10 Hz, OTA gain $&ota_dc dB, GBW $&gbw MHz"
+  echo "conveyor_stb at $vset V, $current A: loop gain $&dc_loop dB at 10 Hz, OTA gain $&ota_dc dB, GBW $&gbw MHz"
 
   * OTA transconductance from both runs: at the OTA output the current
   * into the probe is gm vin - yo vout in each run, which gives gm and yo
@@ -142,21 +144,22 @@ foreach current 0 250e-9 -250e-9
   let p2 = -1
   meas ac p2 when gm_lag=45 rise=1 > /dev/null
   if p2 < 0
-    echo "conveyor_stb at $current A: the OTA transconductance lags less than 45 deg up to 1 GHz"
+    echo "conveyor_stb at $vset V, $current A: the OTA transconductance lags less than 45 deg up to 1 GHz"
     let p2 = 1e9
   end
   let pole_ratio = p2 / ugf
   let ota_p2_mhz = p2 / 1e6
-  echo "conveyor_stb at $current A: OTA non-dominant pole near $&ota_p2_mhz MHz"
+  echo "conveyor_stb at $vset V, $current A: OTA non-dominant pole near $&ota_p2_mhz MHz"
 
   let ugf_khz = ugf / 1e3
-  echo "conveyor_stb at $current A: phase margin $&pm deg at $&ugf_khz kHz, pole ratio $&pole_ratio"
+  echo "conveyor_stb at $vset V, $current A: phase margin $&pm deg at $&ugf_khz kHz, pole ratio $&pole_ratio"
   if pm < pm_worst
     let pm_worst = pm
   end
   if pole_ratio < ratio_worst
     let ratio_worst = pole_ratio
   end
+end
 end
 echo "pm_deg = $&pm_worst"
 echo "pole_ratio = $&ratio_worst"

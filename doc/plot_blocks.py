@@ -28,6 +28,8 @@ import runner  # noqa: E402
 CORNERS = ("tt", "slow", "fast")
 CURRENTS = np.linspace(-250e-9, 250e-9, 11)
 SWEEP_LINE = "foreach current 0 250e-9 -250e-9"
+VSET_LINE = "foreach vset 0.75 0.8 0.85"
+VSET = 0.8
 
 
 def bench_deck(bench, corner):
@@ -62,8 +64,8 @@ def run_copy(deck, name, edit):
 
 def margins(log):
     """Phase margin at each swept current, in the order of the sweep."""
-    currents = [float(value) for value in re.findall(r"^conveyor_stb at (\S+) A: loop gain", log, re.M)]
-    values = [float(value) for value in re.findall(r"^conveyor_stb at \S+ A: phase margin (\S+) deg", log, re.M)]
+    currents = [float(value) for value in re.findall(r"^conveyor_stb at \S+ V, (\S+) A: loop gain", log, re.M)]
+    values = [float(value) for value in re.findall(r"^conveyor_stb at \S+ V, \S+ A: phase margin (\S+) deg", log, re.M)]
     if len(currents) != len(CURRENTS) or len(values) != len(CURRENTS):
         sys.exit(f"plot_blocks: {len(values)} phase margins for {len(CURRENTS)} currents")
     return np.array(currents), np.array(values)
@@ -74,8 +76,10 @@ def main():
     sweep = " ".join(f"{value:.4g}" for value in CURRENTS)
 
     def sweep_edit(text):
-        if SWEEP_LINE not in text:
-            raise RuntimeError(f"no line '{SWEEP_LINE}'")
+        for line in (SWEEP_LINE, VSET_LINE):
+            if line not in text:
+                raise RuntimeError(f"no line '{line}'")
+        text = text.replace(VSET_LINE, f"foreach vset {VSET}", 1)
         return text.replace(SWEEP_LINE, f"foreach current {sweep}", 1)
 
     pm_figure, pm_axes = plt.subplots(figsize=(6, 3.5))
@@ -101,7 +105,7 @@ def main():
     pm_axes.axhline(55, color="grey", linestyle="--", linewidth=0.8)
     pm_axes.set_xlabel("input current (nA)")
     pm_axes.set_ylabel("phase margin (deg)")
-    pm_axes.set_title(f"Conveyor phase margin (conveyor_stb)\n{source}", fontsize=10)
+    pm_axes.set_title(f"Conveyor phase margin at VSET {VSET} V (conveyor_stb)\n{source}", fontsize=10)
     pm_axes.legend()
     pm_axes.grid(alpha=0.3)
     pm_figure.tight_layout()
