@@ -30,6 +30,17 @@ the decks are the kit's transistor netlists, and ``integrator_op`` biases
 its core copies from ideal sources (80 nA into IINTA, and VSUM and VTH
 through 10 kOhm), not from ``stico_bias``.
 
+The three conveyor rows come from a later run, ``python3
+benches/crossings.py --benches conveyor_stb``, on the conveyor whose
+folding current was doubled and whose CC is 5.6 um square
+(``doc/failures.rst``), with the deck that runs VSET at 0.75, 0.8 and
+0.85 V. It took 41.7 CPU-minutes, most of them in the decks that signoff
+ran at the slow and fast corners, and their crossings of supply and
+temperature, while writing them. On revision 22ea836 the conveyor had
+given 56.2 deg at -250 nA at ff, 85 C, 1.32 V with wcs passives, and
+a copy of the deck rewritten for that crossing on the extracted leaves of
+revision 3a564d0 gave 54.88 deg there at VSET 0.8 V.
+
 Every bench ran to the end at every crossing and printed all of its
 figures. The run took 3156 CPU-s in 34 minutes, including the decks that
 signoff ran at the slow and fast corners while writing them.
@@ -66,20 +77,21 @@ signoff ran at the slow and fast corners while writing them.
      - 1.73
      - 1.29
      - 2.25
-   * - Conveyor phase margin at 0, +250 and -250 nA, deg
-       (``conveyor_stb``, limit 55)
-     - 67.8, 64.1, 72.1
-     - 71.6, 70.1, 70.7
-     - 71.0, 72.7, 56.2
-   * - Conveyor crossover at 0, +250 and -250 nA, kHz (``conveyor_stb``)
-     - 2100, 2859, 1122
-     - 1133, 1585, 595
-     - 653, 1005, 244
-   * - OTA non-dominant pole over the crossover at 0, +250 and -250 nA
-       (``conveyor_stb``, limit 8)
-     - 8.95, 6.58, 16.7
-     - 13.0, 9.29, 24.7
-     - 21.7, 14.1, 58.0
+   * - Conveyor phase margin at 0, +250 and -250 nA, deg, worst over
+       VSET 0.75 to 0.85 V (``conveyor_stb``, limit 55), later run
+     - 67.5, 63.6, 72.5
+     - 72.4, 70.3, 72.2
+     - 72.6, 73.7, 59.7
+   * - Conveyor crossover at 0, +250 and -250 nA, kHz, over VSET 0.75 to
+       0.85 V (``conveyor_stb``), later run
+     - 2394 to 2421, 3256 to 3295, 1282 to 1293
+     - 1299 to 1310, 1817 to 1837, 682 to 686
+     - 747 to 758, 1151 to 1172, 273 to 276
+   * - OTA non-dominant pole over the crossover at 0, +250 and -250 nA,
+       worst over VSET (``conveyor_stb``, limit 8), later run
+     - 11.0, 8.08, 20.6
+     - 15.3, 10.9, 29.4
+     - 25.1, 16.2, 68.7
    * - Integrator phase margin, operation and reset, deg
        (``integrator_stb``, limit 55)
      - 81.2 to 81.7, 79.1
@@ -111,17 +123,17 @@ signoff ran at the slow and fast corners while writing them.
      - 1.07
      - 0.74
 
-Two figures are outside their windows. At ff, 85 C with wcs passives
-every rise of D carries 2.06 to 2.25 fC, over the 2 fC budget, while the
-falls carry under 0.21 fC. At ss, -20 C with bcs passives the conveyor OTA's
-non-dominant pole is only 6.58 times its crossover at +250 nA, under the 8
-that the ``ota_pole_ratio`` row asks at the corners, although the phase
-margin there is still 64.1 deg.
+One figure is outside its window. At ff, 85 C with wcs passives every
+rise of D carries 2.06 to 2.25 fC, over the 2 fC budget, while the falls
+carry under 0.21 fC. The conveyor's lowest pole ratio, 8.08 at ss, -20 C
+with bcs passives and +250 nA, meets the 8 that the ``ota_pole_ratio``
+row asks at the corners, and its lowest phase margin, 59.7 deg at ff,
+85 C, 1.32 V with wcs passives and -250 nA, meets 55 deg.
 
-Two more are close to their limits. At ff, 85 C with wcs passives and
--250 nA the conveyor keeps 56.2 deg of phase margin and crosses over at
-244 kHz, further below the 350 kHz that the architecture aims at for the
-lowest pass current. At ff, 85 C and 1.08 V the integrator keeps 40 dB of
+At ff, 85 C with wcs passives and -250 nA the conveyor crosses over at
+273 to 276 kHz, still below the 350 kHz that the architecture aims at for
+the lowest pass current. One more figure is close to its limit. At ff,
+85 C and 1.08 V the integrator keeps 40 dB of
 gain only over VTH -0.302/+0.314 V, and 20 dB over VTH -0.399/+0.406 V.
 With Iref at 382 nA and C_INT at about 3.62 pF, one opposing packet at
 +-250 nA moves VINT by about 0.455 V there, further than either range, so
@@ -140,7 +152,8 @@ leaves moved these figures most:
 - The integrator's phase margin rose by 6 to 10 deg at every crossing.
 - The conveyor's crossover fell by 14 to 19% at every crossing and
   current, and its phase margin at ff, 85 C, 1.32 V and -250 nA fell from
-  59.8 to 56.2 deg.
+  59.8 to 56.2 deg (revision 22ea836, before the folding current was
+  doubled).
 - Start-up shortened from 18.3 to 14.7 us at ss, -20 C and lengthened
   from 31.7 to 35.7 us at ff, 85 C, 1.32 V.
 

@@ -381,3 +381,10 @@ Review of the landed channel
      - moderate
      - None. The datasheet asks for RST_N low for 100 us.
      - Not covered. ``powerup`` releases at 100 us.
+   * - 34
+     - Slow transistors at 85 C: the lowest pass current crossed over at
+       219 kHz, near the cell's zero, leaving 53.8 deg.
+     - serious
+     - Folding current doubled with vcn raised, CC 5.6 um square: 59.4
+       deg.
+     - Rows ``conveyor_pm_crossings`` and ``conveyor_pm_slow_hot``.

@@ -55,6 +55,30 @@ NMOS bias mirrors 60% high
    diode. They are now L = 8u, still about 20% high, and the sizes are set
    to the currents that flow.
 
+Phase margin of 53.8 deg with slow transistors at 85 C
+   With wcs passives I_B is about 350 nA, so at -250 nA the pass device
+   carried about 100 nA. At 85 C its weak-inversion gm and the OTA's fell
+   with kT/q, and the loop crossed over at 219 kHz, close to the cell's
+   zero at 159 kHz: 53.8 deg at VSET 0.85 V (``conveyor_stb`` on the
+   extracted leaves, slow corner moved to 85 C). The CI corners never put
+   slow transistors at 85 C. A smaller CC alone would have raised the
+   crossover but also cut the pole ratio at slow (9.6) toward 8, because
+   the second poles sit at f2 and b2 on a folding current of only 100 nA.
+   On copies of the extracted netlist with devices added or changed, halving
+   the length of MN1 and MN2 gave no higher pole and 6 dB less gain, and
+   more folding current alone took MN3 and MN4 into triode (b2 at 51 mV,
+   43 dB of gain). Each fold source now has five units of MB3 instead of
+   four, so the folding current is about 200 nA, MB6 has two units, so vcn
+   rises with it (b2 at 0.12 V at slow, 0.08 V before), and CC is 5.6 um
+   square instead of 6.6 um. The second pole moved from 15 to 23 MHz at
+   slow, and the worst margin over every corner, crossing of supply and
+   temperature, VSET and current is 59.4 deg, at the same crossing.
+   With the smaller CC the planted fault ``conveyor_comp_cap`` (CC at
+   1.9 um) no longer takes the phase margin under 55 deg at any CI corner
+   (57.3 deg at slow), although it still takes the pole ratio under 8
+   (5.43 at slow). It stays listed against ``conveyor_pm``, and a second
+   entry holds the same patch to ``ota_pole_ratio``.
+
 Bias and DAC
 ------------
 

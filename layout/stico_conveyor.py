@@ -17,8 +17,8 @@ RES_RING = (79.0, 100.5)
 
 # set the OTA input pair (one of four halves, w and l) and the compensation cap
 PAIR = (3, 2)
-CC_SIDE = 6.6
-CC_ORIGIN = (250.0, 35.5)
+CC_SIDE = 5.6
+CC_EXIT = (260.0, 38.8)
 
 # set the P mirror row: dummy, then O (I_B), X (replica) and R (reference) fingers
 MIRROR_ORDER = "DOXXOXROXOOXD"
@@ -223,16 +223,16 @@ def draw_ota(sheet):
     row = 52.5
     well_tap = P_RING[0] + 0.9
     mb5 = Transistor(sheet, "pmos", 99.0, row, 0.3, 10)
-    mb6 = Transistor(sheet, "pmos", 112.0, row, 0.5, 5)
-    mb3 = Transistor(sheet, "pmos", 119.0, row, 0.5, 5)
-    mp1 = Transistor(sheet, "pmos", 134.0, row, 2, 5, 4)
-    mp2 = Transistor(sheet, "pmos", 158.0, row, 2, 5, 4)
+    mb6 = Transistor(sheet, "pmos", 112.0, row, 1, 5, 2)
+    mb3 = Transistor(sheet, "pmos", 125.0, row, 0.5, 5)
+    mp1 = Transistor(sheet, "pmos", 134.0, row, 2.5, 5, 5)
+    mp2 = Transistor(sheet, "pmos", 163.0, row, 2.5, 5, 5)
     for device in (mb5, mb6, mb3, mp1, mp2):
         device.connect_gates("top")
-    for device in (mb5, mb6, mb3):
+    for device in (mb5, mb3):
         device.extend([0], well_tap)
-    for device in (mp1, mp2):
-        device.extend([0, 2, 4], well_tap)
+    for device in (mb6, mp1, mp2):
+        device.extend(range(0, len(device.strips), 2), well_tap)
     mb5.tie_to_gate(1)
     mb3.tie_to_gate(1)
     sheet.wire("Metal1", mb6.left(), mb6.gate_y, mp2.right(), mp2.gate_y, 0.26)
@@ -246,10 +246,10 @@ def draw_ota(sheet):
 
     # join f1 and f2: fold drains, cascode sources and the pair drains
     fold_y = row + 0.25
-    mp1.via_strips([1, 3], fold_y)
-    mp2.via_strips([1, 3], fold_y)
-    sheet.wire("Metal2", mp1.x(1), fold_y, a1.x(1), fold_y, 0.4)
-    sheet.wire("Metal2", mp2.x(1), fold_y, mp2.x(3), fold_y, 0.4)
+    mp1.via_strips([1, 3, 5], fold_y)
+    mp2.via_strips([1, 3, 5], fold_y)
+    sheet.wire("Metal2", mp1.x(1), fold_y, mp1.x(5), fold_y, 0.4)
+    sheet.wire("Metal2", 164.5, fold_y, mp2.x(5), fold_y, 0.4)
     jog(sheet, mc1.x(0), fold_y, "Metal2", 56.5, "Metal1")
     jog(sheet, mc2.x(0), fold_y, "Metal2", 56.5, "Metal1")
     riser(sheet, a1.x(1), f1_y, "Metal2", fold_y, "Metal2")
@@ -277,9 +277,11 @@ def draw_ota(sheet):
     riser(sheet, mb6.x(1), fold_y, "Metal1", mn1.gate_y, "Metal1")
 
     # draw CC beside the pair, top plate on OTA_OUT, bottom plate to the ring
-    x, y = CC_ORIGIN
+    # The exit stays put whatever the cap's size, because the READY latch
+    # takes OTA_OUT from it.
     side = CC_SIDE
-    exit_x, exit_y = x + side + 3.4, y + side / 2
+    exit_x, exit_y = CC_EXIT
+    x, y = exit_x - 3.4 - side, exit_y - side / 2
     sheet.pcell("cmim", x, y, w=f"{side}u", l=f"{side}u")
     sheet.rect("TopMetal1", x + 0.47, exit_y - 0.85, exit_x + 1.05, exit_y + 0.85)
     sheet.via_stack(exit_x, exit_y, "Metal5", "TopMetal1", 2, 2)

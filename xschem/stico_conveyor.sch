@@ -114,12 +114,12 @@ C {lab_pin.sym} 1380 -800 0 0 {name=l60 lab=vcp}
 C {lab_pin.sym} 1420 -770 0 1 {name=l61 lab=vcp}
 C {lab_pin.sym} 1420 -800 0 1 {name=l62 lab=VDD}
 T {0.3u/10u: vcp about 0.58 V below VDD, 0.06 V over Vdsat on MP1, MP2} 1360 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=MB6 l=5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=MB6 l=5u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -830 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1580 -800 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 1620 -770 0 1 {name=l65 lab=vcn}
 C {lab_pin.sym} 1620 -800 0 1 {name=l66 lab=VDD}
-T {copy of MB3 for the vcn branch} 1560 -700 0 0 0.2 0.2 {}
+T {2 units of MB3: vcn rises with the folding current} 1560 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -500 0 0 {name=MB2 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 1 {name=l67 lab=vbp}
 C {lab_pin.sym} 1180 -500 0 0 {name=l68 lab=ICONVA}
@@ -143,17 +143,18 @@ C {lab_pin.sym} 1780 -500 0 0 {name=l80 lab=ICONVA}
 C {lab_pin.sym} 1820 -470 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1820 -500 0 1 {name=l82 lab=VSS}
 T {1u/8u unit diode for ICONVA} 1760 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=MP1 l=5u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=MP1 l=5u w=2.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -830 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 1980 -800 0 0 {name=l84 lab=vbp}
 C {lab_pin.sym} 2020 -770 0 1 {name=l85 lab=f1}
 C {lab_pin.sym} 2020 -800 0 1 {name=l86 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -800 0 0 {name=MP2 l=5u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -800 0 0 {name=MP2 l=5u w=2.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -830 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 2380 -800 0 0 {name=l88 lab=vbp}
 C {lab_pin.sym} 2420 -770 0 1 {name=l89 lab=f2}
 C {lab_pin.sym} 2420 -800 0 1 {name=l90 lab=VDD}
-T {4 units of MB3: 380 nA each, 100 nA left for the folding branch} 2060 -880 0 0 0.2 0.2 {}
+T {5 units of MB3: 475 nA each, 200 nA left for the folding branch,
+whose current sets the second pole at f2 and b2} 2060 -880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -650 0 0 {name=MC1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -680 0 1 {name=l91 lab=f1}
 C {lab_pin.sym} 1980 -650 0 0 {name=l92 lab=vcp}
@@ -204,10 +205,10 @@ C {lab_pin.sym} 2580 50 0 0 {name=l124 lab=n1}
 C {lab_pin.sym} 2620 80 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 2620 50 0 1 {name=l126 lab=VSS}
 T {0.5u/2u wide-swing mirror: pole on n1 above 25 MHz} 2060 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 -100 0 0 {name=CC model=cap_cmim w=6.6e-6 l=6.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 -100 0 0 {name=CC model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -130 0 1 {name=l127 lab=OTA_OUT}
 C {lab_pin.sym} 2800 -70 0 1 {name=l128 lab=VSS}
-T {6.6u square: GBW about 17 MHz into the pass gate} 2760 -20 0 0 0.2 0.2 {}
+T {5.6u square: GBW about 16 MHz into the pass gate at tt} 2760 -20 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -520 0 0 {name=p11 lab=PRE_N}
 C {ipin.sym} -400 -480 0 0 {name=p12 lab=PRE}
 C {opin.sym} -400 -440 0 0 {name=p13 lab=READY}
