@@ -113,7 +113,7 @@ C {lab_pin.sym} 1420 -830 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1380 -800 0 0 {name=l60 lab=vcp}
 C {lab_pin.sym} 1420 -770 0 1 {name=l61 lab=vcp}
 C {lab_pin.sym} 1420 -800 0 1 {name=l62 lab=VDD}
-T {0.3u/10u: vcp about 0.58 V below VDD, 0.06 V over Vdsat on MP1, MP2} 1360 -740 0 0 0.2 0.2 {}
+T {0.3u/10u: vcp about 0.6 V below VDD, so MP1, MP2 keep about 0.17 V of Vds at slow} 1360 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=MB6 l=5u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -830 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1580 -800 0 0 {name=l64 lab=vbp}

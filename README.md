@@ -87,6 +87,8 @@ benches at that corner. The figures come from these runs:
 | S | `signoff sim signoff/stico.toml channel` at tt, slow and fast, every leaf extracted, on the changes that bring the comparator's mismatch run and the integrator deck's measured bias, when every model still took the 3-sigma comparator offset; tt and slow ran before the comparator deck got its breakpoint source, fast after. The same changes ran `overload` at tt: recovery in 9 cycles, the model 1 cycle off, and VINT at the clip 1.02 mV off |
 | L | `benches/channel.py --steps 0,113,-187 --cycles 32 --settle 8` with the model, at tt and slow on revision 3745a6c, inputs that the benches do not use |
 | A | `.ci/run` on a clean clone of revision 0b7a0ad, when only the core was drawn; its +200 nA step at tt is the waveform plot below, and its slow corner's parameters drew the SNDR plots |
+| T | `signoff sim signoff/stico.toml conveyor_stb` on revision 97ee275, every leaf extracted: the three corners, and at each of them the four crossings of -20 and 85 C with 1.08 and 1.32 V, each at VSET 0.75, 0.8 and 0.85 V |
+| V | `signoff sim signoff/stico.toml noise --corner fast` on the conveyor of revision 97ee275, every leaf extracted |
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -98,12 +100,13 @@ benches at that corner. The figures come from these runs:
 | range margin over 6 mismatch samples | >= 0 | 60.9 nA (O) | 16.4 nA, 2.86 offset sigma (O) | | mismatch, mismatch_margin |
 | peak SNDR in 1.5 kHz, model | >= 62 dB (slow) | | 63.0 dB (Q) | | sndr |
 | dynamic range, model (stretch) | >= 66 dB (slow) | | 61.8 dB, missed (Q) | | sndr |
-| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 68.0 deg (O) | 64.4 deg (O) | 70.2 deg (O) | conveyor_stb |
-| conveyor OTA pole over loop crossover | >= 8 | 10.8 (O) | 9.6 (O) | 11.0 (O) | conveyor_stb |
+| conveyor phase margin, 0 and +-250 nA, VSET 0.75 to 0.85 V | >= 55 deg | 70.9 deg (T) | 67.8 deg (T) | 70.4 deg (T) | conveyor_stb |
+| the same at -20 and 85 C with 1.08 and 1.32 V | >= 55 deg | 67.5 deg (T) | 59.4 deg, at 85 C and 1.08 V (T) | 64.3 deg (T) | conveyor_stb |
+| conveyor OTA pole over loop crossover | >= 8 | 11.9 (T) | 10.9 (T) | 11.7 (T) | conveyor_stb |
 | integrator phase margin, operation and reset | >= 55 deg | 80.8 deg (O) | 80.5 deg (O) | 81.0 deg (O) | integrator_stb |
 | bias start-up from a 10 us ramp | <= 100 us | 21.7 us (O) | 17.7 us (O) | 29.9 us (O) | startup |
-| input-referred noise, 1 Hz to 1.5 kHz (.noise estimate) | <= 50 pA | 40.2 pA (O) | 34.6 pA (O) | 48.5 pA (O) | noise |
-| the same, sink half of the DAC alone on SUM | | 59.7 pA (O) | 54.2 pA (O) | 65.7 pA (O) | noise |
+| input-referred noise, 1 Hz to 1.5 kHz (.noise estimate) | <= 50 pA | 40.2 pA (O) | 34.6 pA (O) | 48.8 pA (V); 48.5 pA (O) | noise |
+| the same, sink half of the DAC alone on SUM | | 59.7 pA (O) | 54.2 pA (O) | 66.0 pA (V); 65.7 pA (O) | noise |
 | power: analog + decimator (scaled) | <= 35 uW | 11.21 + 2.17 = 13.38 uW (O) | | | power |
 | Iref measured on the DAC (plan: 270 to 400 nA) | | 323.3 nA (O) | 278.3 nA (O) | 384.6 nA (O) | channel |
 | zero-input offset | | 0.27 nA (O) | 0.18 nA (O) | 0.36 nA (O) | channel |
@@ -111,6 +114,13 @@ benches at that corner. The figures come from these runs:
 | SUM less VSUM over the steps | -100 to +200 mV | -54 to +59 mV (O) | -48 to +53 mV (O) | -61 to +66 mV (O) | channel |
 | tau_D from the bit edges (plan: 20 to 130 ns) | | 55.5 ns (O) | 89.2 ns (O) | 32.2 ns (O) | channel |
 | overload: recovery within 0.1% FS after 1.3 FS | <= 16 cycles | 9 cycles (O); model 1 cycle off, VINT 1.0 mV off | | | overload |
+
+Runs O, P, Q, R, S and L were made on the conveyor before its folding
+current was doubled and its CC shrunk to 5.6 um square
+(`doc/failures.rst`), which took the worst phase margin at slow, 85 C
+from 53.8 to 59.4 deg. Only runs T and V are on the present conveyor.
+The change adds about 0.35 uW at tt, from 285 nA more in the OTA's fold
+sources and vcn branch, which no power run has measured yet.
 
 In run O, `signoff/stico.toml` failed on one item: the overload bench's
 `model_clip_mv` of 1.04 mV, met against its 60 mV limit, was taken by

@@ -85,7 +85,10 @@ block simulations at that corner; *logic* for the decimator in Icarus;
 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case
 passives). The runs are those of the README's results: O is the clean-clone
 CI run of revision e764484, Q that of revision abfeab2, and L the channel with the model on inputs 0,
-+113 and -187 nA that the benches do not use; the curves below are from
++113 and -187 nA that the benches do not use. T is `conveyor_stb` and V
+the fast corner's `noise` on the present conveyor, whose OTA folding
+current was doubled after runs O and Q (about 0.35 uW more at tt, not yet
+in the power row); the curves below are from
 run A, the clean-clone CI run of revision 0b7a0ad, when only the core was
 drawn. Typical is tt; minimum and
 maximum are taken over tt, slow and fast.
@@ -98,9 +101,10 @@ maximum are taken over tt, slow and fast.
 | full scale (Iref) | 270 to 400 nA | 278.3 nA | 323.3 nA | 384.6 nA | extracted; O |
 | zero-input offset | | 0.18 nA | 0.27 nA | 0.36 nA | extracted; O |
 | range margin (Iref less 250 nA and offset) | >= 0 | 27.7 nA | 72.9 nA | 134.2 nA | extracted; O |
-| input-referred noise, 1 Hz to 1.5 kHz | <= 50 pA rms | 34.6 pA | 40.2 pA | 48.5 pA | .noise estimate, extracted; O |
-| conveyor phase margin, 0 and +-250 nA | >= 55 deg | 64.4 deg | 68.0 deg | 70.2 deg | extracted; O |
-| conveyor OTA pole over loop crossover, 0 and +-250 nA | >= 8 | 9.6 | 10.8 | 11.0 | extracted; O |
+| input-referred noise, 1 Hz to 1.5 kHz | <= 50 pA rms | 34.6 pA | 40.2 pA | 48.8 pA | .noise estimate, extracted; O (min, typ), V (max) |
+| conveyor phase margin, 0 and +-250 nA, VSET 0.75 to 0.85 V | >= 55 deg | 67.8 deg | 70.9 deg | 70.9 deg | extracted; T |
+| the same at -20 and 85 C with 1.08 and 1.32 V, each process | >= 55 deg | 59.4 deg | 67.5 deg | 70.4 deg | extracted; T (min: ss, 85 C, 1.08 V) |
+| conveyor OTA pole over loop crossover, 0 and +-250 nA | >= 8 | 10.9 | 11.9 | 11.9 | extracted; T |
 | integrator phase margin | >= 55 deg | 80.5 deg | 80.8 deg | 81.0 deg | extracted; O |
 | bias start-up, 10 us supply ramp | <= 100 us | 17.7 us | 21.7 us | 29.9 us | extracted; O |
 | tau_D | 20 to 130 ns | 32.2 ns | 55.5 ns | 89.2 ns | extracted; O |
