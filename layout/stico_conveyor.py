@@ -229,9 +229,7 @@ def draw_ota(sheet):
     mp2 = Transistor(sheet, "pmos", 163.0, row, 2.5, 5, 5)
     for device in (mb5, mb6, mb3, mp1, mp2):
         device.connect_gates("top")
-    for device in (mb5, mb3):
-        device.extend([0], well_tap)
-    for device in (mb6, mp1, mp2):
+    for device in (mb5, mb6, mb3, mp1, mp2):
         device.extend(range(0, len(device.strips), 2), well_tap)
     mb5.tie_to_gate(1)
     mb3.tie_to_gate(1)
