@@ -12,7 +12,7 @@ from model import stico
 DAC_EDGES = 10
 NOISE_MARKER = "noise v(vint) iredox dec 20 1 1.5k 1"
 
-# the current steps of integrator_op's transient copy
+# the current steps of integrator_tran
 INTEGRATOR_STEP = 320e-9
 
 # The fixed seeds of the comparator's mismatch run. A model that stands for
@@ -189,10 +189,12 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr", spr
     bias["ibias"] = abs(bias["ibias"]) * 1e-9
 
     decks = {
+        "integrator_op": runner.block_deck("integrator_op.sp", header, netlist, lambda text: set_bias(text, bias)),
+        "integrator_tran": runner.block_deck("integrator_tran.sp", header, netlist,
+                                             lambda text: set_bias(text, bias)),
         "iref": iref_deck(header, netlist, vdd),
         "dac_step": runner.block_deck("dac_step.sp", header, netlist),
         "comparator_tran": runner.block_deck("comparator_tran.sp", header, netlist),
-        "integrator_op": runner.block_deck("integrator_op.sp", header, netlist, lambda text: set_bias(text, bias)),
         "sum_window": runner.block_deck("sum_window.sp", header, netlist),
         "conveyor_op": runner.block_deck("conveyor_op.sp", header, netlist),
     }
@@ -251,8 +253,8 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr", spr
     gain_db = runner.figure(logs["integrator_op"], "gain_db_min")
 
     # SUM's lift per ampere, from the integrator's excursions under its 320 nA steps
-    sum_lift = 0.5 * (runner.figure(logs["integrator_op"], "sum_pos_mv")
-                      + runner.figure(logs["integrator_op"], "sum_neg_mv")) * 1e-3
+    sum_lift = 0.5 * (runner.figure(logs["integrator_tran"], "sum_pos_mv")
+                      + runner.figure(logs["integrator_tran"], "sum_neg_mv")) * 1e-3
     sum_resistance = sum_lift / INTEGRATOR_STEP
 
     # read the SUM window, the reset level and the conveyor's offset

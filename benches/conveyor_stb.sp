@@ -35,6 +35,7 @@ itian 0 pass_gate dc 0 ac 0
 
 .control
 set num_threads=1
+option keepopinfo
 
 * the worst phase margin and pole ratio over VSET and the currents are the figures
 let pm_worst = 1000
@@ -45,8 +46,15 @@ alter vsetsrc dc = $vset
 foreach current 0 250e-9 -250e-9
   alter iredox dc = $current
 
+  * inject a voltage; the operating point that this run finds is kept
+  * for the checks, since each AC run solves its own
+  alter @vtian[acmag] = 1
+  alter @itian[acmag] = 0
+  ac dec 50 10 1g
+  set voltage_run = $curplot
+  setplot previous
+
   * check the operating point
-  op
   let lock = abs(v(we) - v(vset))
   let swing = v(pass_gate)
   * at zero input no DC current reaches SUM, so it must sit within 5 mV of
@@ -78,11 +86,7 @@ foreach current 0 250e-9 -250e-9
     quit 1
   end
 
-  * inject a voltage
-  alter @vtian[acmag] = 1
-  alter @itian[acmag] = 0
-  ac dec 50 10 1g
-  set voltage_run = $curplot
+  setplot $voltage_run
   let ota_gain = -v(ota_out) / v(we)
 
   * inject a current

@@ -23,8 +23,8 @@ CROSSINGS = {
     "ff_hot_low": {"base": "fast", "mos": "ff", "passives": "bcs", "temp": 85, "vdd": 1.08},
     "ff_hot_wcs": {"base": "fast", "mos": "ff", "passives": "wcs", "temp": 85, "vdd": 1.32},
 }
-BLOCK_BENCHES = ["integrator_op", "bias_op", "startup", "dac_step", "conveyor_stb", "integrator_stb",
-                 "comparator_tran"]
+BLOCK_BENCHES = ["integrator_op", "integrator_tran", "bias_op", "startup", "dac_step", "conveyor_stb",
+                 "integrator_stb", "comparator_tran"]
 CHANNEL_STEPS = "0,250,-250"
 
 

@@ -313,7 +313,7 @@ Review of the landed channel
      - moderate
      - The SUM window comes from ``sum_window``, the reset level from
        ``bias_op`` (VSUM less VTH), the conveyor offset from
-       ``conveyor_op`` and the dynamic resistance from ``integrator_op``.
+       ``conveyor_op`` and the dynamic resistance from ``integrator_tran``.
        The comparator offset comes from ``comparator_offset`` (a bisection
        of the switching point): for ``sndr``, 3 sigma about the mean of
        eight fixed-seed mismatch samples; for the benches that compare the

@@ -313,7 +313,7 @@ at tt (mean -0.35 mV, sigma 4.06 mV) and -14.29 mV at fast (mean
 | tau_D | `comparator_tran` | 88.72 ns (3.4% of T) |
 | comparator offset | `comparator_offset`, a bisection to 0.25 mV of the switching point. For `sndr`, whose model stands for a chip, on eight fixed-seed mismatch samples, 3 sigma about their mean on the mean's side; for `channel`, `channel_fast_low_vdd` and `overload`, whose model is compared with transistor runs without mismatch, on the nominal comparator | -10.43 mV (mean -0.03 mV, sigma 3.47 mV; run R); nominal at tt -0.12 mV (run R) |
 | VINT range about VTH and DC gain | `integrator_op`, biased with the VSUM, VTH and IINTA that `bias_op` measures on `stico_bias`, where VINT stops with SUM driven 0.3 V past VSUM; the gain at VTH and 0.30 V either side | -0.536 to +0.534 V, 52.3 dB (run S) |
-| dynamic resistance of SUM | `integrator_op`, SUM's excursion under its 320 nA steps | 75.0 kOhm |
+| dynamic resistance of SUM | `integrator_tran`, SUM's excursion under its 320 nA steps with the integrator and the comparator running | 75.0 kOhm |
 | SUM window about VSUM | `sum_window`, where the current into SUM moves by 1% of 320 nA, with the conveyor and the DAC in place | -0.104 to +0.391 V |
 | reset level, VSUM less VTH | `bias_op` | -0.171 V |
 | conveyor offset, I_B less I_B' | `conveyor_op` at zero input | -0.496 nA |
