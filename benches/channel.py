@@ -190,8 +190,9 @@ def main():
     steps = [float(word) for word in args.steps.split(",")]
     if 0.0 not in steps:
         sys.exit("channel: the steps need a zero input")
+    # end three quarters of a period after the window's last clock edge
     reset_end = (RESET_CYCLES + 0.25) * PERIOD
-    stop = reset_end + (args.settle + args.cycles + 2) * PERIOD
+    stop = reset_end + (args.settle + args.cycles + 1) * PERIOD
 
     # write the decks
     decks = []

@@ -14,7 +14,7 @@ import channel  # noqa: E402
 import runner  # noqa: E402
 from model import meas  # noqa: E402
 
-CYCLES = 32
+CYCLES = 16
 DECIMATOR_NETLIST = ROOT / "build" / "decimator" / "stico_sinc2.spice"
 
 

@@ -104,7 +104,7 @@ rbrst brst 0 1meg
 + v(xch.vint) v(xch.vth) v(xch.sum) v(xch.vsum)
 .control
 set num_threads=1
-tran 10n 183.333u 0 20n
+tran 10n 152.083u 0 20n
 echo "powerup: transient done"
 set wr_singlescale
 set wr_vecnames

@@ -32,7 +32,7 @@ Findings on the plan
        the cell capacitor starts away from VSET.
      - serious
      - RST_N closes a switch across C_INT and steers both DAC halves to
-       VDUMP. The channel runs start in reset and settle for 8 to 32 cycles.
+       VDUMP. The channel runs start in reset and settle for 2 to 32 cycles.
      - ``channel`` starts in reset and reports WE at zero input.
        ``noise`` and ``integrator_stb`` null the DC current into SUM through
        a bench-only 1 GOhm path across C_INT and fail when SUM is more than
@@ -72,9 +72,9 @@ Findings on the plan
      - A power bench with the decimator's cells for 64 cycles would take
        38 to 76 min.
      - serious
-     - The analog channel runs 32 cycles, and the decimator runs alone for
+     - The analog channel runs 16 cycles, and the decimator runs alone for
        one frame.
-     - ``power`` runs 32 channel cycles and, beside them, the synthesised
+     - ``power`` runs 16 channel cycles and, beside them, the synthesised
        decimator alone on the kit's transistor-level cells. That run covers
        7 cycles at 10 MHz (one period of its bit pattern), not a whole
        frame, and its energy per cycle is scaled to 384 kHz. It takes about

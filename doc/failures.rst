@@ -295,6 +295,47 @@ Channel steps twice as slow with every leaf extracted
    steps are now 32 cycles after 8 of settling and the mismatch and VSET
    steps 24 after 8, and the overload rows run at tt only.
 
+CI past its two hours after the conveyor's crossing rows
+   A CI run of revision eed87b2 stopped at its 7,200 s limit inside
+   ``signoff/stico.toml``. The conveyor's phase-margin rows had added 16
+   ``conveyor_stb`` runs of nine cases each, and the machine ran the same
+   decks at about half the speed of runs O to Q (``power`` took 1,688
+   CPU-seconds against 920 in run Q, on the same circuit). ngspice solves
+   a new operating point for every AC run, and each solve took dynamic
+   gmin stepping, so ``conveyor_stb`` spent most of its time on three
+   operating points per case, and ``integrator_op`` on about 110 of them
+   for a circuit of four integrator copies and a comparator. The decks now
+   keep the operating point that each AC run finds (``keepopinfo``)
+   instead of solving one before it: 18 solves instead of 27 per
+   ``conveyor_stb`` run, 137 CPU-seconds instead of 200 at tt, with the
+   same figures to the last printed digit at all 16 conditions. The
+   integrator's transient copy and the comparator moved to a deck of their
+   own, ``integrator_tran``, so each deck simulates only its own circuit:
+   191 and 87 CPU-seconds at tt against about 1,190 for the single deck,
+   with the same figures to the fifth digit at tt and slow. The step
+   decks end three quarters of a period after the window's last clock
+   edge instead of one and three quarters. CI's mismatch and VSET steps
+   are now 8 cycles after 2 of settling, the fast, hot, low-supply steps
+   16 after 2, ``power`` averages 16 cycles and ``powerup`` runs 20 after
+   the release. On the 40-cycle steps that the stopped run recorded at tt,
+   read again over 8 cycles after 2, a mismatch sample's gain error moved
+   by up to 0.21% FS and its zero-input estimate by up to 0.34 nA. The
+   fast, hot, low-supply steps over 16 cycles gave 0.168% FS of gain error
+   and 0.285% FS of model difference (0.172% and 0.171% in run O). The
+   ``channel`` steps keep 32 cycles, after 4 of settling, because its model
+   rows compare bit patterns and VINT swings over the window. Shorter
+   windows there were tried in channel runs and dropped: over 12 cycles a
+   one-cycle slip of the model's bit pattern is 0.083 of ones density,
+   above the 0.0625 of ``model_ones``, and over 16 cycles after 2 the VINT
+   swing of the -200 nA step at fast differed by 61.5 mV, above 60 mV,
+   because a short window holds only part of the loop's pattern. Read
+   again over 32 cycles after 4, with model parameters from channel runs
+   at tt and slow on this revision, the stopped run's steps gave model
+   differences of 0.174% and 0.231% FS in mean current, 0.031 in ones
+   density at both, and 5.9 and 35.2 mV in VINT swing, against 0.175%
+   and 0.231% FS, 0 and 0.031, and 10.7 and 39.0 mV over 32 after 8. The
+   leaf configurations now run beside ``signoff/stico.toml``.
+
 Reset released on a clock edge
    The first channel decks released RST_N on a falling CLK edge, so two
    events shared one breakpoint. Reset now ends a quarter period later,

@@ -52,7 +52,7 @@ power-on state and can come up set with the supply, so until the first
 precharge clears it an early release of RST_N starts the loop with WE away
 from VSET. The `powerup` bench
 starts from a DC point at VDD = 0, ramps VDD in 10 us with RST_N low,
-brings VSET up, releases RST_N at 100 us and runs 32 cycles more. Hold
+brings VSET up, releases RST_N at 100 us and runs 20 cycles more. Hold
 RST_N low for at least 100 us after VDD reaches 1.08 V, with VSET valid.
 
 ## Blocks
@@ -153,12 +153,21 @@ missed at every corner, and the fast corner keeps 1.5 pA of margin. The
 noise bench's post-processing (`post.log` of each run) gives each
 device's and each block's share.
 
-With every leaf extracted a channel step costs about 15 CPU-seconds a
-cycle, against about 9 with only the core extracted, because Magic's
-extraction gives each finger its own device. CI's channel steps are
-therefore 32 cycles after 8 of settling, and the mismatch and VSET steps
-24 after 8. The mean-current estimate counts the integrator's
-start-to-end charge, so the shorter window costs no accuracy. `make
+With every leaf extracted a channel step cost about 15 CPU-seconds a
+cycle in runs O and Q, against about 9 with only the core extracted,
+because Magic's extraction gives each finger its own device. The machine
+that CI now runs on takes about 27 CPU-seconds a cycle (a channel run at
+tt with about ten runs sharing eight cores), and `power` took 1,688
+CPU-seconds there against 920 in run Q. CI's channel steps are therefore
+32 cycles after 4 of settling, where the model rows compare bit patterns
+and VINT swings over the window, the fast, hot, low-supply steps 16 after
+2, and the mismatch and VSET steps 8 after 2. `power` averages 16 cycles
+and `powerup` runs 20 after the release. The mean-current estimate counts
+the integrator's start-to-end charge, so a short window gives the mean
+input but for the DAC's transition charge, which follows the bit pattern;
+`doc/failures.rst` gives what the shorter windows moved. The figures of
+runs O and Q in the tables were taken over 32 cycles after 8, and 24
+after 8 for mismatch and VSET. `make
 channel-long CORNER=slow` runs the 256-cycle steps at one corner; they
 have not been run on this revision (see `signoff/pending`).
 
