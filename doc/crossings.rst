@@ -28,7 +28,9 @@ only): the bias, the conveyor, the core and the comparator. No deck takes a
 project block from its schematic. The kit's inverters and clock buffers in
 the decks are the kit's transistor netlists, and ``integrator_op`` biases
 its core copies from ideal sources (80 nA into IINTA, and VSUM and VTH
-through 10 kOhm), not from ``stico_bias``.
+through 10 kOhm), not from ``stico_bias``. The SUM excursion below came
+from the transient copy that ``integrator_op`` then held, which is now
+``integrator_tran``.
 
 The three conveyor rows come from a later run, ``python3
 benches/crossings.py --benches conveyor_stb``, on the conveyor whose

@@ -316,25 +316,28 @@ CI past its two hours after the conveyor's crossing rows
    decks end three quarters of a period after the window's last clock
    edge instead of one and three quarters. CI's mismatch and VSET steps
    are now 8 cycles after 2 of settling, the fast, hot, low-supply steps
-   16 after 2, ``power`` averages 16 cycles and ``powerup`` runs 20 after
-   the release. On the 40-cycle steps that the stopped run recorded at tt,
-   read again over 8 cycles after 2, a mismatch sample's gain error moved
-   by up to 0.21% FS and its zero-input estimate by up to 0.34 nA. The
-   fast, hot, low-supply steps over 16 cycles gave 0.168% FS of gain error
-   and 0.285% FS of model difference (0.172% and 0.171% in run O). The
-   ``channel`` steps keep 32 cycles, after 4 of settling, because its model
-   rows compare bit patterns and VINT swings over the window. Shorter
-   windows there were tried in channel runs and dropped: over 12 cycles a
-   one-cycle slip of the model's bit pattern is 0.083 of ones density,
-   above the 0.0625 of ``model_ones``, and over 16 cycles after 2 the VINT
-   swing of the -200 nA step at fast differed by 61.5 mV, above 60 mV,
-   because a short window holds only part of the loop's pattern. Read
-   again over 32 cycles after 4, with model parameters from channel runs
-   at tt and slow on this revision, the stopped run's steps gave model
-   differences of 0.174% and 0.231% FS in mean current, 0.031 in ones
-   density at both, and 5.9 and 35.2 mV in VINT swing, against 0.175%
-   and 0.231% FS, 0 and 0.031, and 10.7 and 39.0 mV over 32 after 8. The
-   leaf configurations now run beside ``signoff/stico.toml``.
+   12 after 2 and the ``channel`` steps 24 after 2. ``power`` averages 16
+   cycles and ``powerup`` runs 20 after the release. On the 40-cycle
+   steps that the stopped run recorded at tt, read again over 8 cycles
+   after 2, a mismatch sample's gain error moved by up to 0.21% FS and its
+   zero-input estimate by up to 0.34 nA. The ``channel`` window is bound
+   by its model rows, which compare bit patterns and VINT swings over it.
+   Over 12 cycles a one-cycle slip of the model's bit pattern is 0.083 of
+   ones density, above the 0.0625 of ``model_ones``, and over 16 cycles
+   after 2 the VINT swing of the -200 nA step at fast differed by
+   61.5 mV, above 60 mV, because a short window holds only part of the
+   loop's pattern; both were seen in channel runs and dropped. With 32
+   cycles after 4, a local CI run was stopped after an hour, on course for
+   about 7,000 s. The steps of that run at slow and fast and those of the
+   stopped run of eed87b2 at tt,
+   read again over 24 cycles after 2 with the block decks' parameters of
+   this revision, gave model differences of 0.171%, 0.251% and 0.244% FS
+   in mean current, 0, 0 and 0.042 in ones density, and 11.8, 17.6 and
+   25.2 mV in VINT swing at tt, slow and fast, and gain errors of 0.175%
+   and 0.110% FS at slow and fast. The fast, hot, low-supply steps of a
+   run over 16 cycles, read again over 12 after 2, gave 0.152% FS of gain
+   error and 0.169% FS of model difference. The leaf configurations now
+   run beside ``signoff/stico.toml``.
 
 Reset released on a clock edge
    The first channel decks released RST_N on a falling CLK edge, so two

@@ -159,8 +159,8 @@ because Magic's extraction gives each finger its own device. The machine
 that CI now runs on takes about 27 CPU-seconds a cycle (a channel run at
 tt with about ten runs sharing eight cores), and `power` took 1,688
 CPU-seconds there against 920 in run Q. CI's channel steps are therefore
-32 cycles after 4 of settling, where the model rows compare bit patterns
-and VINT swings over the window, the fast, hot, low-supply steps 16 after
+24 cycles after 2 of settling, where the model rows compare bit patterns
+and VINT swings over the window, the fast, hot, low-supply steps 12 after
 2, and the mismatch and VSET steps 8 after 2. `power` averages 16 cycles
 and `powerup` runs 20 after the release. The mean-current estimate counts
 the integrator's start-to-end charge, so a short window gives the mean
