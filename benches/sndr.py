@@ -62,7 +62,7 @@ def main():
     print(f"sndr: SUM window {params.sum_low:+.3f} to {params.sum_high:+.3f} V about VSUM (sum_window), reset level "
           f"{params.reset_level:+.3f} V about VTH (bias_op)")
     print(f"sndr: conveyor offset {params.input_offset * 1e9:+.3f} nA (conveyor_op), SUM lift "
-          f"{params.sum_resistance * 1e-3:.1f} kOhm (integrator_op)")
+          f"{params.sum_resistance * 1e-3:.1f} kOhm (integrator_tran)")
     print(f"sndr: input noise {np.sqrt(white) * 1e12:.3f} pA/rtHz white, {np.sqrt(flicker) * 1e12:.3f} pA/rtHz "
           f"at 1 Hz (noise, both halves)")
     print(f"sndr: gain noise {np.sqrt(params.gain_noise_white) * 1e6:.3f} ppm/rtHz white, "
