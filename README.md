@@ -89,6 +89,7 @@ benches at that corner. The figures come from these runs:
 | A | `.ci/run` on a clean clone of revision 0b7a0ad, when only the core was drawn; its +200 nA step at tt is the waveform plot below, and its slow corner's parameters drew the SNDR plots |
 | T | `signoff sim signoff/stico.toml conveyor_stb` on revision 97ee275, every leaf extracted: the three corners, and at each of them the four crossings of -20 and 85 C with 1.08 and 1.32 V, each at VSET 0.75, 0.8 and 0.85 V |
 | V | `signoff sim signoff/stico.toml noise --corner fast` on the conveyor of revision 97ee275, every leaf extracted |
+| W | `.ci/run` on a clean clone of revision 2b60d96 with an empty HOME, 6068 s on eight cores, with the step windows of this revision (channel 24 cycles after 2, mismatch and VSET 8 after 2). The four leaf configurations gave SIGNOFF PASS; `signoff/stico.toml` met 36 of 36 rows and caught 4 of its 5 planted faults, the fifth being the listed conveyor_comp_cap, so it ended SIGNOFF OPEN. Worst over the corners: gain error 0.228% FS, WE shift 0.027 mV, model 0.251% FS, ones 0.042, VINT swing 25.2 mV; the tables below keep the figures of runs O, Q and T |
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
