@@ -2,6 +2,7 @@
 
 import re
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -188,10 +189,10 @@ def model_parameters(header, netlist, vdd, folder, noise=True, label="sndr", spr
             for name, key in (("vsum", "vsum_v"), ("vth", "vth_v"), ("ibias", "iinta_na"))}
     bias["ibias"] = abs(bias["ibias"]) * 1e-9
 
+    biased = partial(set_bias, bias=bias)
     decks = {
-        "integrator_op": runner.block_deck("integrator_op.sp", header, netlist, lambda text: set_bias(text, bias)),
-        "integrator_tran": runner.block_deck("integrator_tran.sp", header, netlist,
-                                             lambda text: set_bias(text, bias)),
+        "integrator_op": runner.block_deck("integrator_op.sp", header, netlist, biased),
+        "integrator_tran": runner.block_deck("integrator_tran.sp", header, netlist, biased),
         "iref": iref_deck(header, netlist, vdd),
         "dac_step": runner.block_deck("dac_step.sp", header, netlist),
         "comparator_tran": runner.block_deck("comparator_tran.sp", header, netlist),
