@@ -377,6 +377,15 @@ Switch drivers far from the switches
    shield beside cn was tried and raised it to 1.3 fC, because it loads
    that node.
 
+NMOS units of the DAC too far from a substrate tie
+   Each NMOS unit of the DAC is a 4 um wide channel 33 um tall between the
+   ring's lower and upper sides, so the middle 7 um of the five units and
+   the right dummy lay 23.5 um from the nearest substrate tie, over the
+   20 um of the kit's latch-up rule LU.b. The kit's DRC deck passed it,
+   as its LU.b flags only an N+ shape that no tie reaches anywhere.
+   A 1 um substrate tie strip now runs up from the ring's lower side beside
+   each unit, which brings every part of them within 9.5 um of a tie.
+
 Power-up
 --------
 

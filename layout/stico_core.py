@@ -152,6 +152,10 @@ def draw_dac(layout, stdcells):
         dac.cuts(x - 0.6, MNR_Y + 26.1, x - 0.44, MNR_Y + 31.4)
         dac.rect("Metal1", x - 0.7, MNR_Y + 26.0, x - 0.34, MNR_Y + 31.5)
 
+        # tie the substrate beside MNR: a strip up from the lower bar puts
+        # every part of its 33 um channel within 20 um of a tie (LU.b)
+        dac.tap_bar(x + 6.0, 33.5, x + 7.0, 62.0)
+
         # draw MNRC 16u/4u ng=2 above it
         dac.pcell("nmos", x, MNRC_Y, w="16u", l="4u", ng=2)
         dac.rect("GatPoly", x + 0.34, MNRC_Y + 8.17, x + 8.72, MNRC_Y + 8.62)

@@ -218,8 +218,11 @@ layout` writes `build/layout/stico_core.gds`). The DAC is on the left: its
 five PMOS units (four outputs around the reference) over their rhigh
 resistors, the five NMOS units over theirs, each array with a dummy at both
 ends and its own guard ring, and the switch pairs with their drivers at the
-right edge next to SUM. The integrator is on the right: C_INT as four
-cap_cmim units in a 2x2 array under one top-plate sheet on SUM, the 0.5 pF
+right edge next to SUM. A substrate tie strip runs up from the ring beside
+each NMOS unit's 33 um channel, so that every part of N+ Activ outside an
+n-well lies within 20 um of a substrate tie (rule LU.b of the kit's latch-up
+rules). The integrator is on the right: C_INT as four cap_cmim units in a
+2x2 array under one top-plate sheet on SUM, the 0.5 pF
 output capacitor beside it, the input pair split A-B-B-A in its own well,
 and the folded-cascode pairs side by side about one axis. SUM crosses from
 the DAC to the integrator in one straight Metal3 run.
@@ -282,6 +285,14 @@ leaf's schematic, and one row on the extracted leaf at every corner:
 | `stico_conveyor.toml` | conveyor_pm_extracted | conveyor_stb |
 | `stico_core.toml` | integrator_pm_extracted | integrator_stb |
 | `stico_comparator.toml` | comparator_decisions_extracted | comparator_tran |
+
+The kit's deck flags LU.b only for an N+ Activ shape that no substrate tie
+reaches anywhere. The distance from every part of N+ Activ outside the
+n-wells to its nearest substrate tie was measured outside CI, on the GDS
+files that `make layout` writes from the scripts in `layout/` as they are
+now, by growing the ties in KLayout in 0.5 um steps until they cover it:
+bias 15.5 um, conveyor 14.0 um, core 9.5 um, comparator 2.5 um, each within
+the 20 um of LU.b. No CI check measures it.
 
 In `signoff/stico.toml` every leaf has its `layout`, so every bench of the
 channel simulates the extracted leaves (capacitance only). Nets that a bench
